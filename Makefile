@@ -1,0 +1,31 @@
+# legtdc: netlists, logic, tests and sign-off
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
+PYTHON ?= python3
+
+.PHONY: all netlists rtl test signoff check clean
+
+all: netlists rtl
+
+netlists: $(CELLS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@
+
+rtl:
+
+test: all
+	$(PYTHON) -m pytest -q legtdc/tests
+
+signoff: all
+	signoff run signoff/legtdc.toml
+	@echo "pending:"; sed 's/^/  /' signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+"""Reading ngspice tables and finding threshold crossings."""
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A table or waveform that cannot be measured."""
+
+
+def read_table(path, names):
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by name.
+
+    The header line names the columns; every name asked for must be there.
+    """
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from None
+    except ValueError as error:
+        raise WaveError(f"{path} holds a line that is not numbers: {error}") from None
+    if not header or data.size == 0:
+        raise WaveError(f"{path} is empty")
+    if data.shape[1] != len(header):
+        raise WaveError(f"{path} has {data.shape[1]} columns under {len(header)} names")
+    lower = [name.lower() for name in header]
+    columns = {}
+    for name in names:
+        if name.lower() not in lower:
+            raise WaveError(f"{path} has no column {name}")
+        columns[name] = data[:, lower.index(name.lower())]
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level upwards (rising) or downwards, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def next_after(events, times):
+    """For each time, the first event strictly after it (nan where there is none)."""
+    events = np.asarray(events, float)
+    index = np.searchsorted(events, times, side="right")
+    found = np.full(len(times), np.nan)
+    inside = index < len(events)
+    found[inside] = events[index[inside]]
+    return found
