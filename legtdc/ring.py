@@ -1,0 +1,136 @@
+"""Post script of the ring bench: `python3 -m legtdc.ring`."""
+
+import os
+import sys
+
+import numpy as np
+
+from .waves import WaveError, crossings, read_table
+
+REF_PERIOD = 10e-9
+LOCK_WAIT_CYCLES = 100
+RATIO_CYCLES = 64
+HITS = 16384
+TABLE_CYCLES = 32
+SYNC_CYCLES = 2
+
+PERIOD_TOLERANCE = 0.05
+SWING = 0.1
+SETTLED_PERIODS = 5
+
+STATES = {(False, False): "f_base_mhz", (True, False): "f_dither_mhz",
+          (False, True): "f_trim_mhz", (True, True): "f_trim_dither_mhz"}
+
+
+def calibration_time(f_slowest):
+    """Enable to a complete table, for a ring that runs at f_slowest throughout.
+
+    The sequencer waits 100 reference cycles for lock and counts ring cycles over 64 of them. Near a
+    bad ratio it switches the trim leg and counts 64 more, so the check can run past the wait.
+    The histogram takes 16384 ring cycles, and the table one reference cycle per code plus the
+    done flag's two-flop synchroniser.
+    """
+    if not f_slowest > 0:
+        raise WaveError(f"ring frequency {f_slowest} is not positive")
+    lock_and_ratio = max(LOCK_WAIT_CYCLES, 2 * RATIO_CYCLES) * REF_PERIOD
+    histogram = HITS / f_slowest
+    table = (TABLE_CYCLES + SYNC_CYCLES) * REF_PERIOD
+    return lock_and_ratio + histogram + table
+
+
+def enable_windows(time, enable, level):
+    """(rise, fall) times of each whole interval with EN high."""
+    rises = crossings(time, enable, level, True)
+    falls = crossings(time, enable, level, False)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise, later[0]))
+    return windows
+
+
+def run_in_window(time, out, vdd, rise, fall):
+    """Start-up time and settled frequency of the ring in one EN window.
+
+    Oscillation counts as started at the first OUT rising edge from which every cycle swings to
+    within 10% of both rails and every period is within 5% of the settled one, the mean over the
+    last five periods.
+    """
+    inside = (time >= rise) & (time <= fall)
+    t, v = time[inside], out[inside]
+    edges = crossings(t, v, vdd / 2, True)
+    if len(edges) < SETTLED_PERIODS + 2:
+        raise WaveError(f"only {len(edges)} ring edges between {rise * 1e9:.1f} and {fall * 1e9:.1f} ns")
+    periods = np.diff(edges)
+    settled = float(np.mean(periods[-SETTLED_PERIODS:]))
+    good = np.abs(periods / settled - 1) <= PERIOD_TOLERANCE
+    for k in range(len(periods)):
+        cycle = (t >= edges[k]) & (t <= edges[k + 1])
+        low, high = np.min(v[cycle]), np.max(v[cycle])
+        good[k] &= low <= SWING * vdd and high >= (1 - SWING) * vdd
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(periods) - first < SETTLED_PERIODS:
+        raise WaveError(f"the ring does not settle between {rise * 1e9:.1f} and {fall * 1e9:.1f} ns")
+    return edges[first] - rise, 1 / settled
+
+
+def off_current(time, current, enable, level, margin=5e-9):
+    """Mean supply current with EN low, before the first enable and after the last one."""
+    rises = crossings(time, enable, level, True)
+    falls = crossings(time, enable, level, False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise WaveError("EN never switches")
+    spans = [(time[0] + margin, rises[0] - 1e-9), (falls[-1] + margin, time[-1])]
+    means = []
+    for start, stop in spans:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise WaveError(f"no EN-low record between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        t, i = time[inside], current[inside]
+        means.append(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+    return max(means)
+
+
+def ring_figures(columns):
+    time, vdd = columns["time"], float(np.median(columns["v(vdd)"]))
+    level = vdd / 2
+    figures, starts = {}, []
+    for rise, fall in enable_windows(time, columns["v(en)"], level):
+        middle = np.searchsorted(time, 0.5 * (rise + fall))
+        state = (bool(columns["v(dither)"][middle] > level), bool(columns["v(trim)"][middle] > level))
+        name = STATES[state]
+        if name in figures:
+            raise WaveError(f"state {name} runs twice")
+        start, frequency = run_in_window(time, columns["v(out)"], vdd, rise, fall)
+        starts.append(start)
+        figures[name] = frequency
+    missing = [name for name in STATES.values() if name not in figures]
+    if missing:
+        raise WaveError(f"no run in state {', '.join(missing)}")
+    slowest = min(figures.values())
+    # the supply source reads negative while it delivers current
+    off = -off_current(time, columns["i(vring)"], columns["v(en)"], level)
+    return dict(start_ns=max(starts) * 1e9, **{name: figures[name] / 1e6 for name in STATES.values()},
+                cal_time_us=calibration_time(slowest) * 1e6, off_current_na=off * 1e9)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    names = ["time", "v(vdd)", "v(en)", "v(dither)", "v(trim)", "v(out)", "i(vring)"]
+    try:
+        figures = ring_figures(read_table(os.path.join(folder, "ring_waves.txt"), names))
+    except WaveError as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
