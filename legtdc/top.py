@@ -17,7 +17,7 @@ CODE = [f"code{k}" for k in range(9)]
 COLUMNS = ["time", "vdd", "en", "start", "stop", "startck", "stopck", "idd", "valid", "ovf", *CODE, *TAPS]
 LOCK_LIMIT = 60e-12
 IDLE_PERIODS = 10
-CONVERSION_PERIODS = 6
+CONVERSION_PERIODS = 4
 SPREAD = 1e-6
 SETTLE = 0.5e-9
 

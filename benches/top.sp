@@ -1,0 +1,141 @@
+* top: whole legtdc on transistors with the readout RTL, lock from reset and eight conversions
+
+.include spice/legtdc.spice
+.include spice/dll.spice
+.include spice/dl_core.spice
+.include spice/tdc_readout.spice
+
+* start phases within a REF period; tap0 rises after REF falls, so these put the START codes near 6 and 22
+.param phase_a=7.9n phase_b=2.9n
+
+* supply, measured
+vdd vdd 0 {vdd}
+
+* bench current reference into IBIAS
+vbench bench 0 {vdd}
+ibias bench ibias 10u
+
+* reference, enable, START and STOP through 50 ohm
+vref ref_src 0 pulse(0 {vdd} 0.9n 200p 200p 4.8n 10n)
+rref ref_src ref 50
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
+ren en_src en 50
+vstart start_src 0 pwl(0 0
++ {450n+phase_a-0.1n} 0 {450n+phase_a+0.1n} {vdd} {450n+phase_a+2.9n} {vdd} {450n+phase_a+3.1n} 0
++ {500n+phase_b-0.1n} 0 {500n+phase_b+0.1n} {vdd} {500n+phase_b+2.9n} {vdd} {500n+phase_b+3.1n} 0
++ {550n+phase_a-0.1n} 0 {550n+phase_a+0.1n} {vdd} {550n+phase_a+2.9n} {vdd} {550n+phase_a+3.1n} 0
++ {610n+phase_b-0.1n} 0 {610n+phase_b+0.1n} {vdd} {610n+phase_b+2.9n} {vdd} {610n+phase_b+3.1n} 0
++ {670n+phase_a-0.1n} 0 {670n+phase_a+0.1n} {vdd} {670n+phase_a+2.9n} {vdd} {670n+phase_a+3.1n} 0
++ {730n+phase_b-0.1n} 0 {730n+phase_b+0.1n} {vdd} {730n+phase_b+2.9n} {vdd} {730n+phase_b+3.1n} 0
++ {790n+phase_a-0.1n} 0 {790n+phase_a+0.1n} {vdd} {790n+phase_a+2.9n} {vdd} {790n+phase_a+3.1n} 0
++ {870n+phase_b-0.1n} 0 {870n+phase_b+0.1n} {vdd} {870n+phase_b+2.9n} {vdd} {870n+phase_b+3.1n} 0)
+rstart start_src start 50
+vstop stop_src 0 pwl(0 0
++ {450n+phase_a+1.1n-0.1n} 0 {450n+phase_a+1.1n+0.1n} {vdd} {450n+phase_a+1.1n+2.9n} {vdd} {450n+phase_a+1.1n+3.1n} 0
++ {500n+phase_b+1.1n-0.1n} 0 {500n+phase_b+1.1n+0.1n} {vdd} {500n+phase_b+1.1n+2.9n} {vdd} {500n+phase_b+1.1n+3.1n} 0
++ {550n+phase_a+4.7n-0.1n} 0 {550n+phase_a+4.7n+0.1n} {vdd} {550n+phase_a+4.7n+2.9n} {vdd} {550n+phase_a+4.7n+3.1n} 0
++ {610n+phase_b+4.7n-0.1n} 0 {610n+phase_b+4.7n+0.1n} {vdd} {610n+phase_b+4.7n+2.9n} {vdd} {610n+phase_b+4.7n+3.1n} 0
++ {670n+phase_a+9.3n-0.1n} 0 {670n+phase_a+9.3n+0.1n} {vdd} {670n+phase_a+9.3n+2.9n} {vdd} {670n+phase_a+9.3n+3.1n} 0
++ {730n+phase_b+9.3n-0.1n} 0 {730n+phase_b+9.3n+0.1n} {vdd} {730n+phase_b+9.3n+2.9n} {vdd} {730n+phase_b+9.3n+3.1n} 0
++ {790n+phase_a+27.6n-0.1n} 0 {790n+phase_a+27.6n+0.1n} {vdd} {790n+phase_a+27.6n+2.9n} {vdd} {790n+phase_a+27.6n+3.1n} 0
++ {870n+phase_b+27.6n-0.1n} 0 {870n+phase_b+27.6n+0.1n} {vdd} {870n+phase_b+27.6n+2.9n} {vdd} {870n+phase_b+27.6n+3.1n} 0)
+rstop stop_src stop 50
+
+* calibration off: the mux selects START and the ring is stopped
+vcal cal 0 0
+vringen ring_en 0 0
+vdither dither 0 0
+vtrim trim 0 0
+
+xa ref en start stop ibias cal ring_en dither trim qs0 qs1 qs2 qs3 qs4 qs5 qs6 qs7 qs8 qs9 qs10 qs11
++ qs12 qs13 qs14 qs15 qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14 qp15 rs0 rs1
++ rs2 rs3 fs0 fs1 fs2 fs3 rp0 rp1 rp2 rp3 fp0 fp1 fp2 fp3 refb startck stopck rstn ringb vdd 0
++ legtdc_analog
+
+xread refb rstn startck stopck qs0 qs1 qs2 qs3 qs4 qs5 qs6 qs7 qs8 qs9 qs10 qs11 qs12 qs13 qs14 qs15
++ qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14 qp15 rs0 rs1 rs2 rs3 fs0 fs1 fs2
++ fs3 rp0 rp1 rp2 rp3 fp0 fp1 fp2 fp3 code0 code1 code2 code3 code4 code5 code6 code7 code8 valid
++ ovf tdc_readout_rtl
+
+* logic input loads, estimated until tdc_digital is synthesised
+cl_qs0 qs0 0 3f
+cl_qs1 qs1 0 3f
+cl_qs2 qs2 0 3f
+cl_qs3 qs3 0 3f
+cl_qs4 qs4 0 3f
+cl_qs5 qs5 0 3f
+cl_qs6 qs6 0 3f
+cl_qs7 qs7 0 3f
+cl_qs8 qs8 0 3f
+cl_qs9 qs9 0 3f
+cl_qs10 qs10 0 3f
+cl_qs11 qs11 0 3f
+cl_qs12 qs12 0 3f
+cl_qs13 qs13 0 3f
+cl_qs14 qs14 0 3f
+cl_qs15 qs15 0 3f
+cl_qp0 qp0 0 3f
+cl_qp1 qp1 0 3f
+cl_qp2 qp2 0 3f
+cl_qp3 qp3 0 3f
+cl_qp4 qp4 0 3f
+cl_qp5 qp5 0 3f
+cl_qp6 qp6 0 3f
+cl_qp7 qp7 0 3f
+cl_qp8 qp8 0 3f
+cl_qp9 qp9 0 3f
+cl_qp10 qp10 0 3f
+cl_qp11 qp11 0 3f
+cl_qp12 qp12 0 3f
+cl_qp13 qp13 0 3f
+cl_qp14 qp14 0 3f
+cl_qp15 qp15 0 3f
+cl_rs0 rs0 0 3f
+cl_rs1 rs1 0 3f
+cl_rs2 rs2 0 3f
+cl_rs3 rs3 0 3f
+cl_fs0 fs0 0 3f
+cl_fs1 fs1 0 3f
+cl_fs2 fs2 0 3f
+cl_fs3 fs3 0 3f
+cl_rp0 rp0 0 3f
+cl_rp1 rp1 0 3f
+cl_rp2 rp2 0 3f
+cl_rp3 rp3 0 3f
+cl_fp0 fp0 0 3f
+cl_fp1 fp1 0 3f
+cl_fp2 fp2 0 3f
+cl_fp3 fp3 0 3f
+
+.control
+set num_threads=1
+save v(vdd) i(vdd) en start stop startck stopck valid ovf code0 code1 code2 code3 code4 code5 code6 code7
++ code8 xa.tap0 xa.tap1 xa.tap2 xa.tap3 xa.tap4 xa.tap5 xa.tap6 xa.tap7 xa.tap8 xa.tap9 xa.tap10 xa.tap11
++ xa.tap12 xa.tap13 xa.tap14 xa.tap15 xa.xdll.xcore.tap16
+tran 50p 1050n
+set wr_singlescale
+set wr_vecnames
+let idd = -i(vdd)
+let tap0 = v(xa.tap0)
+let tap1 = v(xa.tap1)
+let tap2 = v(xa.tap2)
+let tap3 = v(xa.tap3)
+let tap4 = v(xa.tap4)
+let tap5 = v(xa.tap5)
+let tap6 = v(xa.tap6)
+let tap7 = v(xa.tap7)
+let tap8 = v(xa.tap8)
+let tap9 = v(xa.tap9)
+let tap10 = v(xa.tap10)
+let tap11 = v(xa.tap11)
+let tap12 = v(xa.tap12)
+let tap13 = v(xa.tap13)
+let tap14 = v(xa.tap14)
+let tap15 = v(xa.tap15)
+let tap16 = v(xa.xdll.xcore.tap16)
+wrdata top.txt vdd en start stop startck stopck idd valid ovf code0 code1 code2 code3 code4 code5
++ code6 code7 code8 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
++ tap15 tap16
+.endc
+
+.end
