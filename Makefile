@@ -16,7 +16,11 @@ build/cells/%.spice: cells/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
 
-rtl:
+rtl: build/rtl/tdc_readout_cosim.vvp
+
+build/rtl/tdc_readout_cosim.vvp: rtl/tdc_readout.sv rtl/tdc_readout_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s tdc_readout_cosim $^
 
 test: all
 	$(PYTHON) -m pytest -q legtdc/tests

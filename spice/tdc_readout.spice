@@ -15,6 +15,6 @@ aread [d51 d50 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d
 aread_out [o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] [code8 code7 code6 code5 code4 code3 code2 code1 code0
 + valid ovf] read_out
 .model read_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model read_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_readout_cosim.vvp"]
+.model read_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_readout_cosim.vvp"] delay=10p
 .model read_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .ends tdc_readout_rtl
