@@ -1,0 +1,129 @@
+"""Post scripts of the DLL benches: `python3 -m legtdc.dll lock` and `python3 -m legtdc.dll loop`."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from .line import PERIOD, phase_errors
+from .waves import WaveError, read_table
+
+TAP0 = "v(tap0)"
+TAP16 = "v(xdll.xcore.tap16)"
+# The loop counts as locked when the free run ends within one LSB of half a period.
+# Static error is judged by the lock benches, not here.
+LOCK_LIMIT = PERIOD / 32
+SETTLED_PERIODS = 5
+
+
+def midlevel(wave):
+    """Half way between the rails that a tap swings to."""
+    return 0.5 * (np.min(wave) + np.max(wave))
+
+
+def final_error(columns, periods=SETTLED_PERIODS):
+    """Mean phase error over the last periods of a run, in seconds."""
+    time, tap0, tap16 = columns["time"], columns[TAP0], columns[TAP16]
+    starts, errors = phase_errors(time, tap0, tap16, midlevel(tap0))
+    if len(errors) < periods:
+        raise WaveError(f"only {len(errors)} periods reached tap 16")
+    return float(np.mean(errors[-periods:]))
+
+
+def line_delay(columns, periods=SETTLED_PERIODS):
+    """Mean line delay (rising and falling) over the last periods, in seconds."""
+    return final_error(columns, periods) + PERIOD / 2
+
+
+def mean_over_periods(time, value, periods):
+    """Average of value over the last whole periods of the record."""
+    end = time[-1]
+    start = end - periods * PERIOD
+    if start < time[0]:
+        raise WaveError("record shorter than the averaging window")
+    inside = time >= start
+    t, v = time[inside], value[inside]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def capacitance(path):
+    """Capacitance at the forced node from the imaginary part of the source current at one frequency."""
+    columns = read_table(path, ["cap_freq", "cap_imag"])
+    freq, imag = columns["cap_freq"][0], columns["cap_imag"][0]
+    if not freq > 0:
+        raise WaveError(f"{path}: frequency {freq} is not positive")
+    # the source current flows into its plus node, so a capacitor reads negative
+    return -imag / (2 * math.pi * freq)
+
+
+def forced_point(path, periods=10):
+    """Forced control voltage, line delay and mean pump current into the control node."""
+    names = ["time", TAP0, TAP16, "v(force)", "i(vforce)"]
+    columns = read_table(path, names)
+    delay = line_delay(columns, periods)
+    current = mean_over_periods(columns["time"], columns["i(vforce)"], periods)
+    return float(columns["v(force)"][-1]), delay, current
+
+
+def loop_figures(free_error, low, high, cap):
+    """Loop gain per cycle and phase margin, keeping every sign.
+
+    low and high are (vctrl, delay, pump current) with the control voltage forced. K is the change of
+    line delay with vctrl and Icp the change of mean pump current with phase error times the period, so
+    beta = -K Icp / C is positive for a loop that corrects its error.
+    """
+    (v_low, d_low, i_low), (v_high, d_high, i_high) = low, high
+    if v_high == v_low or d_high == d_low:
+        raise WaveError("the two forced points do not differ")
+    gain = (d_high - d_low) / (v_high - v_low)
+    icp = (i_high - i_low) / (d_high - d_low) * PERIOD
+    beta = -gain * icp / cap
+    locked = abs(free_error) <= LOCK_LIMIT
+    if locked and 0 < beta < 2:
+        margin = 90.0 - math.degrees(math.asin(beta / 2))
+    else:
+        margin = 0.0
+    return dict(k_ns_per_v=gain * 1e9, icp_ua=icp * 1e6, cap_pf=cap * 1e12, beta=beta,
+                phase_margin_deg=margin), locked
+
+
+def run_lock(folder):
+    columns = read_table(os.path.join(folder, "lock_waves.txt"), ["time", TAP0, TAP16, "v(vctrl)"])
+    error = final_error(columns)
+    print(f"phase_error_ps = {error * 1e12:.2f}")
+    print(f"vctrl_lock_v = {columns['v(vctrl)'][-1]:.4f}")
+
+
+def run_loop(folder):
+    free = read_table(os.path.join(folder, "loop_free.txt"), ["time", TAP0, TAP16, "v(vctrl)"])
+    free_error = final_error(free)
+    low = forced_point(os.path.join(folder, "loop_low.txt"))
+    high = forced_point(os.path.join(folder, "loop_high.txt"))
+    cap = capacitance(os.path.join(folder, "loop_ac.txt"))
+    figures, locked = loop_figures(free_error, low, high, cap)
+    print(f"free_error_ps = {free_error * 1e12:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if not locked:
+        print(f"the free-running loop ends {free_error * 1e12:.0f} ps from lock, so it has no locked point and no margin")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("lock", "loop"):
+        print("usage: python3 -m legtdc.dll lock|loop", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        (run_lock if argv[1] == "lock" else run_loop)(folder)
+    except WaveError as error:
+        print(f"dll {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

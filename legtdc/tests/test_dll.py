@@ -1,0 +1,117 @@
+import math
+
+import numpy as np
+import pytest
+
+from legtdc import dll
+from legtdc.waves import WaveError
+
+PERIOD = 10e-9
+
+
+def square(time, delay, high_time=PERIOD / 2):
+    """A 0/1.8 V square wave of the reference period, its rising edges at delay + n T."""
+    phase = np.mod(time - delay, PERIOD)
+    return np.where(phase < high_time, 1.8, 0.0)
+
+
+def waves(d_rise, d_fall, periods=12, step=5e-12):
+    """tap0 and tap 16 with the given rising and falling line delays."""
+    time = np.arange(0, periods * PERIOD, step)
+    tap0 = square(time, 1e-9)
+    tap16 = square(time, 1e-9 + d_rise, PERIOD / 2 + d_fall - d_rise)
+    return {"time": time, dll.TAP0: tap0, dll.TAP16: tap16}
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+def test_error_is_mean_of_rise_and_fall():
+    error = dll.final_error(waves(5.2e-9, 4.9e-9))
+    assert error == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_late_line_gives_positive_error():
+    assert dll.final_error(waves(5.4e-9, 5.4e-9)) == pytest.approx(400e-12, abs=2e-12)
+    assert dll.final_error(waves(4.6e-9, 4.6e-9)) == pytest.approx(-400e-12, abs=2e-12)
+
+
+def test_empty_tap16_fails():
+    columns = waves(5e-9, 5e-9)
+    columns[dll.TAP16] = np.zeros_like(columns[dll.TAP16])
+    with pytest.raises(WaveError):
+        dll.final_error(columns)
+
+
+def test_correcting_loop_has_positive_beta():
+    # delay falls 10 ns/V, pump current rises 1 uA per ns of error, so Icp = 10 uA
+    low = (0.98, 5.2e-9, 0.2e-6)
+    high = (1.02, 4.8e-9, -0.2e-6)
+    figures, locked = dll.loop_figures(0.0, low, high, 0.5e-12)
+    assert locked
+    assert figures["k_ns_per_v"] == pytest.approx(-10.0)
+    assert figures["icp_ua"] == pytest.approx(10.0)
+    assert figures["beta"] == pytest.approx(0.2)
+    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.asin(0.1)))
+
+
+def test_points_in_either_order():
+    low = (0.98, 5.2e-9, 0.2e-6)
+    high = (1.02, 4.8e-9, -0.2e-6)
+    a, _ = dll.loop_figures(10e-12, low, high, 0.5e-12)
+    b, _ = dll.loop_figures(10e-12, high, low, 0.5e-12)
+    assert a["beta"] == pytest.approx(b["beta"])
+
+
+def test_swapped_pump_gives_no_margin():
+    low = (0.98, 5.2e-9, -0.2e-6)
+    high = (1.02, 4.8e-9, 0.2e-6)
+    figures, _ = dll.loop_figures(0.0, low, high, 0.5e-12)
+    assert figures["beta"] == pytest.approx(-0.2)
+    assert figures["phase_margin_deg"] == 0
+
+
+def test_unlocked_loop_gives_no_margin():
+    low = (0.98, 5.2e-9, 0.2e-6)
+    high = (1.02, 4.8e-9, -0.2e-6)
+    figures, locked = dll.loop_figures(900e-12, low, high, 0.5e-12)
+    assert not locked
+    assert figures["phase_margin_deg"] == 0
+
+
+def test_lock_post_reads_table(tmp_path, monkeypatch, capsys):
+    columns = waves(5.03e-9, 5.01e-9)
+    columns["v(vctrl)"] = np.full_like(columns["time"], 0.95)
+    write_table(tmp_path / "lock_waves.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main(["dll", "lock"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["phase_error_ps"]) == pytest.approx(20.0, abs=2.0)
+
+
+def test_capacitance_sign(tmp_path):
+    write_table(tmp_path / "ac.txt", {"cap_freq": np.array([1e6]), "cap_imag": np.array([-2 * math.pi * 1e6 * 0.5e-12])})
+    assert dll.capacitance(tmp_path / "ac.txt") == pytest.approx(0.5e-12)
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main(["dll", "lock"]) == 1
+    assert dll.main(["dll", "loop"]) == 1
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "lock_waves.txt").write_text("time v(tap0) v(xdll.xcore.tap16) v(vctrl)\n0 1 x 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main(["dll", "lock"]) == 1
+
+
+def test_static_error_within_one_lsb_still_counts_as_locked():
+    low = (0.98, 5.2e-9, 0.2e-6)
+    high = (1.02, 4.8e-9, -0.2e-6)
+    _, locked = dll.loop_figures(200e-12, low, high, 0.5e-12)
+    _, late = dll.loop_figures(-400e-12, low, high, 0.5e-12)
+    assert locked and not late
