@@ -109,9 +109,9 @@ cl_fp3 fp3 0 3f
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) en start stop startck stopck valid ovf code0 code1 code2 code3 code4 code5 code6 code7
+save v(vdd) i(vdd) en start stop valid ovf code0 code1 code2 code3 code4 code5 code6 code7
 + code8 xa.tap0 xa.tap1 xa.tap2 xa.tap3 xa.tap4 xa.tap5 xa.tap6 xa.tap7 xa.tap8 xa.tap9 xa.tap10 xa.tap11
-+ xa.tap12 xa.tap13 xa.tap14 xa.tap15 xa.xdll.xcore.tap16
++ xa.tap12 xa.tap13 xa.tap14 xa.tap15 xa.xdll.xcore.tap16 xa.xstart.ck0 xa.xstop.ck0
 tran 50p 1050n
 set wr_singlescale
 set wr_vecnames
@@ -133,7 +133,9 @@ let tap13 = v(xa.tap13)
 let tap14 = v(xa.tap14)
 let tap15 = v(xa.tap15)
 let tap16 = v(xa.xdll.xcore.tap16)
-wrdata top.txt vdd en start stop startck stopck idd valid ovf code0 code1 code2 code3 code4 code5
+let bankck_start = v(xa.xstart.ck0)
+let bankck_stop = v(xa.xstop.ck0)
+wrdata top.txt vdd en start stop bankck_start bankck_stop idd valid ovf code0 code1 code2 code3 code4 code5
 + code6 code7 code8 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
 + tap15 tap16
 .endc

@@ -14,7 +14,7 @@ from .waves import WaveError, crossings, next_after, read_table
 
 TAPS = [f"tap{k}" for k in range(17)]
 CODE = [f"code{k}" for k in range(9)]
-COLUMNS = ["time", "vdd", "en", "start", "stop", "startck", "stopck", "idd", "valid", "ovf", *CODE, *TAPS]
+COLUMNS = ["time", "vdd", "en", "start", "stop", "bankck_start", "bankck_stop", "idd", "valid", "ovf", *CODE, *TAPS]
 LOCK_LIMIT = 60e-12
 IDLE_PERIODS = 10
 CONVERSION_PERIODS = 4
@@ -112,8 +112,9 @@ def figures(table, digital_ua):
 
     rows = conversions(time, table["start"], table["stop"], table["valid"], table["ovf"],
                        [table[name] for name in CODE], level)
-    startck = crossings(time, table["startck"], level, True)
-    stopck = crossings(time, table["stopck"], level, True)
+    # the banks sample at their flops' clock pins, after the clock tree
+    startck = crossings(time, table["bankck_start"], level, True)
+    stopck = crossings(time, table["bankck_stop"], level, True)
     windows = []
     for t_start, interval, code in rows:
         out.append(("interval_ns", interval * 1e9))
