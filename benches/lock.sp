@@ -58,19 +58,15 @@ xcap2_14 0 tap14 0 0 vdd vdd qcap2_14 sky130_fd_sc_hd__dfxtp_1
 xcap1_15 0 tap15 0 0 vdd vdd qcap1_15 sky130_fd_sc_hd__dfxtp_1
 xcap2_15 0 tap15 0 0 vdd vdd qcap2_15 sky130_fd_sc_hd__dfxtp_1
 
-* coarse counter clocks
-xclk_tap0b_0 tap0b 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_1 tap0b 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_2 tap0b 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_3 tap0b 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_4 tap0b 0 0 0 vdd vdd qclk_tap0b_4 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_5 tap0b 0 0 0 vdd vdd qclk_tap0b_5 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_0 tap0n 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_1 tap0n 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_2 tap0n 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_3 tap0n 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_4 tap0n 0 0 0 vdd vdd qclk_tap0n_4 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_5 tap0n 0 0 0 vdd vdd qclk_tap0n_5 sky130_fd_sc_hd__dfxtp_1
+* coarse counter clocks, four flops on each tap0 buffer as in coarse, held in reset
+xclk_tap0b_0 tap0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_1 tap0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_2 tap0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_3 tap0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_0 tap0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_1 tap0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_2 tap0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_3 tap0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
 
 ccap_rstn cap_rstn 0 2f
 

@@ -58,30 +58,35 @@ xcap2_14 0 tap14 0 0 vdd vdd qcap2_14 sky130_fd_sc_hd__dfxtp_1
 xcap1_15 0 tap15 0 0 vdd vdd qcap1_15 sky130_fd_sc_hd__dfxtp_1
 xcap2_15 0 tap15 0 0 vdd vdd qcap2_15 sky130_fd_sc_hd__dfxtp_1
 
-* coarse counter clocks
-xclk_tap0b_0 tap0b 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_1 tap0b 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_2 tap0b 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_3 tap0b 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_4 tap0b 0 0 0 vdd vdd qclk_tap0b_4 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0b_5 tap0b 0 0 0 vdd vdd qclk_tap0b_5 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_0 tap0n 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_1 tap0n 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_2 tap0n 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_3 tap0n 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_4 tap0n 0 0 0 vdd vdd qclk_tap0n_4 sky130_fd_sc_hd__dfxtp_1
-xclk_tap0n_5 tap0n 0 0 0 vdd vdd qclk_tap0n_5 sky130_fd_sc_hd__dfxtp_1
+* coarse counter clocks, four flops on each tap0 buffer as in coarse, held in reset
+xclk_tap0b_0 tap0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_1 tap0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_2 tap0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_3 tap0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_0 tap0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_1 tap0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_2 tap0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_3 tap0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
 
 * control voltage can be forced through rforce, open while the loop runs free
 .param rforce_ohm=1e12 vforce_v=1
 rforce vctrl force {rforce_ohm}
 vforce force 0 dc {vforce_v} ac 1
 
+* spare pump with static UP and DN for the up/down current check
+.param test_up_v=0 test_dn_v=0
+vtest_up test_up_source 0 dc {test_up_v*vdd}
+rtest_up test_up_source test_up 50
+vtest_dn test_dn_source 0 dc {test_dn_v*vdd}
+rtest_dn test_dn_source test_dn 50
+xcp_test test_up test_dn nbias test_out vdd 0 cp
+vtest_out test_out 0 dc 0.9
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tap0) v(xdll.xcore.tap16) v(vctrl) i(vforce) v(force)
+save v(tap0) v(xdll.xcore.tap16) v(vctrl) i(vforce) v(force) v(test_out) i(vtest_out)
 
 * free run from reset, locked point from its last 100 ns
 tran 50p 0.8u
@@ -112,6 +117,18 @@ ac lin 1 1meg 1meg
 let cap_imag = imag(i(vforce))
 let cap_freq = real(frequency)
 wrdata loop_ac.txt cap_freq cap_imag
+
+* spare pump current over the control range, up alone then down alone
+alterparam test_up_v=1
+alterparam test_dn_v=0
+reset
+dc vtest_out 0.35 1.45 0.05
+wrdata loop_pump_up.txt v(test_out) i(vtest_out)
+alterparam test_up_v=0
+alterparam test_dn_v=1
+reset
+dc vtest_out 0.35 1.45 0.05
+wrdata loop_pump_dn.txt v(test_out) i(vtest_out)
 .endc
 
 .end

@@ -86,3 +86,11 @@ C {lab_pin.sym} 1200 330 0 0 {name=l41 lab=VSS}
 C {capa.sym} 1600 300 0 0 {name=Cw4 value=1f m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l42 lab=IBIAS}
 C {lab_pin.sym} 1600 330 0 0 {name=l43 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l44 lab=VP}
+C {lab_pin.sym} 0 630 0 0 {name=l45 lab=VDD}
+T {VP decoupled to VDD, its noise sets the jitter} -60 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l46 lab=VN}
+C {lab_pin.sym} 400 630 0 0 {name=l47 lab=VSS}
+T {VN decoupled to VSS} 340 650 0 0 0.2 0.2 {}

@@ -66,6 +66,26 @@ def forced_point(path, periods=10):
     return float(columns["v(force)"][-1]), delay, current
 
 
+def pump_currents(up_path, down_path):
+    """Spare pump currents over the control range: control voltages, up current and down current, both positive."""
+    names = ["v(test_out)", "i(vtest_out)"]
+    up, down = read_table(up_path, names), read_table(down_path, names)
+    volts = up["v(test_out)"]
+    if len(volts) < 2 or not np.allclose(volts, down["v(test_out)"], atol=1e-6):
+        raise WaveError("the up and down sweeps do not cover the same control voltages")
+    # the source current flows into its plus node, so a sourcing pump reads positive
+    current_up, current_down = up["i(vtest_out)"], -down["i(vtest_out)"]
+    if np.any(current_up <= 0) or np.any(current_down <= 0):
+        raise WaveError("a pump current has the wrong sign")
+    return volts, current_up, current_down
+
+
+def pump_mismatch(current_up, current_down):
+    """Largest up/down mismatch over the sweep, as a fraction of the mean of the two currents."""
+    mismatch = (current_up - current_down) / (0.5 * (current_up + current_down))
+    return float(mismatch[np.argmax(np.abs(mismatch))])
+
+
 def loop_figures(free_error, low, high, cap):
     """Loop gain per cycle and phase margin, keeping every sign.
 
@@ -102,9 +122,14 @@ def run_loop(folder):
     high = forced_point(os.path.join(folder, "loop_high.txt"))
     cap = capacitance(os.path.join(folder, "loop_ac.txt"))
     figures, locked = loop_figures(free_error, low, high, cap)
+    volts, current_up, current_down = pump_currents(os.path.join(folder, "loop_pump_up.txt"),
+                                                    os.path.join(folder, "loop_pump_dn.txt"))
     print(f"free_error_ps = {free_error * 1e12:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"pump_mismatch_pct = {pump_mismatch(current_up, current_down) * 100:.3g}")
+    print(f"pump_up_min_ua = {np.min(current_up) * 1e6:.4g}")
+    print(f"pump_down_min_ua = {np.min(current_down) * 1e6:.4g}")
     if not locked:
         print(f"the free-running loop ends {free_error * 1e12:.0f} ps from lock, so it has no locked point and no margin")
 

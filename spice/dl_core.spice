@@ -68,4 +68,16 @@ xdinv15 TAP15 VSS VSS VDD VDD dinv15 sky130_fd_sc_hd__inv_1
 xdcap1 VSS TAP16 VSS VSS VDD VDD dq1 sky130_fd_sc_hd__dfxtp_1
 xdcap2 VSS TAP16 VSS VSS VDD VDD dq2 sky130_fd_sc_hd__dfxtp_1
 
+* five more clock pins on each tap 16 buffer, held in reset, so tap 16 paths load like tap0 paths
+xdtap16b_1 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q1 sky130_fd_sc_hd__dfrtp_1
+xdtap16b_2 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q2 sky130_fd_sc_hd__dfrtp_1
+xdtap16b_3 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q3 sky130_fd_sc_hd__dfrtp_1
+xdtap16b_4 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q4 sky130_fd_sc_hd__dfrtp_1
+xdtap16b_5 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q5 sky130_fd_sc_hd__dfrtp_1
+xdtap16n_1 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q1 sky130_fd_sc_hd__dfrtp_1
+xdtap16n_2 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q2 sky130_fd_sc_hd__dfrtp_1
+xdtap16n_3 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q3 sky130_fd_sc_hd__dfrtp_1
+xdtap16n_4 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q4 sky130_fd_sc_hd__dfrtp_1
+xdtap16n_5 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q5 sky130_fd_sc_hd__dfrtp_1
+
 .ends dl_core

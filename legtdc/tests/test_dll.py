@@ -115,3 +115,39 @@ def test_static_error_within_one_lsb_still_counts_as_locked():
     _, locked = dll.loop_figures(200e-12, low, high, 0.5e-12)
     _, late = dll.loop_figures(-400e-12, low, high, 0.5e-12)
     assert locked and not late
+
+
+def write_pump(path, volts, current):
+    write_table(path, {"v-sweep": volts, "v(test_out)": volts, "i(vtest_out)": current})
+
+
+def test_pump_mismatch_picks_the_worst_with_its_sign():
+    up = np.array([5.0, 5.1, 5.0])
+    down = np.array([5.0, 5.0, 5.4])
+    assert dll.pump_mismatch(up, down) == pytest.approx(-0.4 / 5.2)
+    assert dll.pump_mismatch(down, up) == pytest.approx(0.4 / 5.2)
+
+
+def test_pump_currents_read_down_as_positive(tmp_path):
+    volts = np.array([0.35, 0.9, 1.45])
+    write_pump(tmp_path / "up.txt", volts, np.array([5.2e-6, 5.0e-6, 4.8e-6]))
+    write_pump(tmp_path / "dn.txt", volts, np.array([-4.9e-6, -5.0e-6, -5.1e-6]))
+    _, up, down = dll.pump_currents(tmp_path / "up.txt", tmp_path / "dn.txt")
+    assert up[0] == pytest.approx(5.2e-6)
+    assert down[2] == pytest.approx(5.1e-6)
+    assert dll.pump_mismatch(up, down) == pytest.approx(-0.3 / 4.95)
+
+
+def test_pump_with_wrong_sign_fails(tmp_path):
+    volts = np.array([0.35, 0.9, 1.45])
+    write_pump(tmp_path / "up.txt", volts, np.full(3, 5e-6))
+    write_pump(tmp_path / "dn.txt", volts, np.full(3, 5e-6))
+    with pytest.raises(WaveError):
+        dll.pump_currents(tmp_path / "up.txt", tmp_path / "dn.txt")
+
+
+def test_pump_sweeps_must_match(tmp_path):
+    write_pump(tmp_path / "up.txt", np.array([0.35, 0.9, 1.45]), np.full(3, 5e-6))
+    write_pump(tmp_path / "dn.txt", np.array([0.35, 0.9, 1.40]), np.full(3, -5e-6))
+    with pytest.raises(WaveError):
+        dll.pump_currents(tmp_path / "up.txt", tmp_path / "dn.txt")

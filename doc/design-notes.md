@@ -29,10 +29,32 @@ falling edge in flight whenever the falling delay exceeds one period, and the tw
 then cancel. pfd_b is released on the first tap0 fall after LINE_EN and pfd_a on the next tap0
 rise, which is still one detector per edge sense.
 
-**Static phase error from the pump.** With the switches at the output, `lock` at tt settled at
--148 ps; with the switches at the rails, at +164 ps. After each pulse the node between a rail
-switch and its mirror device keeps conducting through that device, a charge as large as the
-pump's own charge per cycle.
+**Static phase error of +164 ps.** `lock` at tt settled at +164 ps. Measured at lock, the tap0
+buffer and inverter were 84 and 164 ps slower than their tap 16 twins, worth +124 ps of the error:
+TAP0B and TAP0N each clock six flops (four in `coarse`, one in `en_sync`, one in a PFD) where
+TAP16B and TAP16N clocked one. Five kit dfrtp_1 clock pins, held in reset, now load each tap 16
+buffer, and the two paths match within 2 ps. The bench stand-ins for `coarse` were also wrong (six
+dfxtp_1 where `coarse` has four dfrtp_1) and now match it.
+
+**Pump charge after each pulse.** With the switches at the output, `lock` at tt settled at -148 ps;
+with the switches at the rails the node between a rail switch and its mirror device kept
+conducting after each pulse, worth about +35 ps. The pump now steers both sources all the time,
+either to VCTRL or to a dummy node that a five-transistor OTA holds at VCTRL, so the source drains
+never jump. `lock` at tt now settles at +1.6 ps and `loop` gives beta = 0.19 and 84.5 deg.
+
+**Switch drive skew in the steering pump.** A switch that breaks before its partner makes changes
+that source's effective width by half the skew. DN goes through two inverters and UP through one,
+so both sides make and break together, and dummy gates equalise the loads.
+
+**Pump up/down mismatch over the control range (open).** The down current rises with VCTRL up to
+about 0.9 V through the sink's finite output resistance, and the up current falls above 1.1 V as
+the source runs out of headroom. The pump sweep in `loop` at tt gives -2.4% near lock but -5.0% at
+1.45 V against the 3% budget. Longer source devices or cascodes are the next step.
+
+**Jitter estimate over its stretch target (open).** `jitter` at tt estimated 19.0 ps rms, most of
+it broadband noise of dl_bias's VN and VP nodes, which carried about 3 fF. 128 fF of MIM
+decoupling on each brought it to 16.1 ps against the stretch 10 ps, so those nodes are not the
+whole story.
 
 ## Calibration ring
 
