@@ -106,3 +106,10 @@ before the integrated one.
 simulated ns at tt, so 1.35 us would take over an hour. The maximum step is now 50 ps (the error
 control still sets the step near edges), the conversions are packed into 500 ns after lock, and
 the run is 1.05 us: 24 minutes at tt on one core.
+
+**Ring fault gave no value instead of a failing one.** In the whole run the planted ring fault
+(starving device at a quarter width) left 27 of its 40 ring runs without a figure: at tt the
+starved ring made only 6 edges in each 170 ns window of the ring bench, and the post script stops
+when it has fewer than seven. A crash is no catch, so the fault is out of the configuration and on
+the pending list until the bench measures a slow ring (a longer window, or a frequency from the
+edges it has).
