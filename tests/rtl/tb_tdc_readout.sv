@@ -25,19 +25,25 @@ module tb_tdc_readout;
     integer fd, count, wanted, tolerance, distance;
     string  path;
 
-    // fine encoder, bubbles within a tolerance
-    task automatic check_fine();
-        if (!$value$plusargs("fine=%s", path)) begin
-            $display("no +fine vector file");
+    // open the vector file named by +NAME=path into fd; a missing one counts as a failure
+    function automatic bit open_vectors(string name);
+        if (!$value$plusargs({name, "=%s"}, path)) begin
+            $display("no +%s vector file", name);
             failures++;
-            return;
+            return 0;
         end
         fd = $fopen(path, "r");
         if (fd == 0) begin
             $display("cannot open %s", path);
             failures++;
-            return;
+            return 0;
         end
+        return 1;
+    endfunction
+
+    // fine encoder, bubbles within a tolerance
+    task automatic check_fine();
+        if (!open_vectors("fine")) return;
         while (!$feof(fd)) begin
             count = $fscanf(fd, "%h %d %d\n", taps, wanted, tolerance);
             if (count != 3) begin
@@ -85,17 +91,7 @@ module tb_tdc_readout;
     always @(posedge valid) valid_rose = 1'b1;
 
     task automatic check_conversions();
-        if (!$value$plusargs("conv=%s", path)) begin
-            $display("no +conv vector file");
-            failures++;
-            return;
-        end
-        fd = $fopen(path, "r");
-        if (fd == 0) begin
-            $display("cannot open %s", path);
-            failures++;
-            return;
-        end
+        if (!open_vectors("conv")) return;
         while (!$feof(fd)) begin
             count = $fscanf(fd, "%d %d %d %d %h %h %h %h %h %h %d %d %d\n", check_at, start_at, extra_at, stop_at,
                             qs_v, qp_v, rs_v, fs_v, rp_v, fp_v, code_v, valid_v, ovf_v);
