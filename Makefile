@@ -1,20 +1,60 @@
 # legtdc: netlists, logic, tests and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+APT_PACKAGES := make patch rsync
+PIP_PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all netlists rtl test signoff check clean
+.PHONY: all setup netlists layout picture rtl test signoff check clean crossings lock-mismatch
 
-all: netlists rtl
+all: build/setup.stamp netlists layout rtl
 
-netlists: $(CELLS)
+# what the project imports; the EDA tools come with the design machine
+setup:
+	@rm -f build/setup.stamp
+	@$(MAKE) --no-print-directory build/setup.stamp
+
+build/setup.stamp:
+	@mkdir -p $(dir $@)
+	if command -v apt-get > /dev/null; then \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) > /dev/null || \
+	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) > /dev/null; }; \
+	fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)
+	$(PYTHON) -c "import numpy, scipy, pytest, matplotlib"
+	@for tool in signoff ngspice xschem magic iverilog vvp patch; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@touch $@
+
+netlists: $(CELLS) build/cells/dl_core.spice build/amps/cp_open.spice
+
+# the drawn core is compared with its SPICE level over the two leaf cells
+build/cells/dl_core.spice: spice/dl_core.spice build/cells/dl_stage.spice build/cells/dl_bias.spice
+	cat $^ > $@
+
+layout: build/gds/dl_core.gds
+
+# doc/dl_core.png is committed; `make picture` redraws it from the built GDS
+picture: build/gds/dl_core.gds
+	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/dl_core.png
+
+build/gds/dl_core.gds: layout/dl_core.tcl
+	@mkdir -p $(dir $@)
+	DL_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/dl_core.log 2>&1 || (tail build/gds/dl_core.log; false)
+	@test -s $@
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
+
+# pump with its amplifier loop cut, for the amps bench
+build/amps/cp_open.spice: build/cells/cp.spice legtdc/amps.py
+	$(PYTHON) -m legtdc.amps open $< $@
 
 rtl: build/rtl/tdc_readout_cosim.vvp
 
@@ -25,11 +65,44 @@ build/rtl/tdc_readout_cosim.vvp: rtl/tdc_readout.sv rtl/tdc_readout_cosim.sv
 test: all
 	$(PYTHON) -m pytest -q legtdc/tests
 
+# every configuration in signoff/, each to the end; the first failing verdict fails the target
 signoff: all
-	signoff run signoff/legtdc.toml
-	@echo "pending:"; sed 's/^/  /' signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; \
+	echo "pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
-check: test signoff
+check: build/setup.stamp test signoff
+
+# Runs outside CI. Each writes its folders under build/ and keeps going past a failed bench, so
+# every result is there to record.
+SIGNOFF_JOBS ?= 2
+CROSSINGS := sf fs ff_hot_low passives_low passives_high
+CROSSING_BENCHES := ring loop amps lock line capture
+
+# top's own deck with EN rising at 13 ns, inside a high half of REF (0.9 to 5.9 ns of each period)
+build/crossings/top_en_high.sp: benches/top.sp
+	@mkdir -p $(dir $@)
+	sed 's/^\.param enable=10n /.param enable=13n /' $< > $@
+	grep -q '^\.param enable=13n ' $@
+
+crossings: all build/crossings/top_en_high.sp
+	signoff validate crossings/legtdc.toml
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim -j $(SIGNOFF_JOBS) crossings/legtdc.toml $(CROSSING_BENCHES) top --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner || status=1; \
+	done; \
+	signoff sim -j $(SIGNOFF_JOBS) crossings/legtdc.toml top_en_high --corner tt --samples 0 \
+	  --out build/crossings/top_en_high || status=1; \
+	exit $$status
+
+lock-mismatch: all
+	status=0; \
+	for corner in tt ss_cold; do \
+	  signoff sim -j $(SIGNOFF_JOBS) signoff/legtdc.toml lock --corner $$corner --samples 10 \
+	    --out build/lock-mismatch/$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

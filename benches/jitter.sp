@@ -1,5 +1,10 @@
 * Last-tap jitter of the locked delay line, an estimate from .noise
 
+* The drawn core is flat, so a stage cannot be held mid-edge inside it. The stage and bias
+* here are the schematic leaf cells of the core.
+.include build/cells/dl_stage.spice
+.include build/cells/dl_bias.spice
+
 .option sparse
 
 .param vc=1.0
@@ -34,6 +39,12 @@ xbuf4 t4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_1
 xinv4 t4 0 0 vdd vdd i4 sky130_fd_sc_hd__inv_1
 xcapa4 0 t4 0 0 vdd vdd qa4 sky130_fd_sc_hd__dfxtp_1
 xcapb4 0 t4 0 0 vdd vdd qb4 sky130_fd_sc_hd__dfxtp_1
+
+* route estimate to the capture banks, as in spice/tap_route.spice
+croute1 t1 0 7f
+croute2 t2 0 7f
+croute3 t3 0 7f
+croute4 t4 0 7f
 
 * Noise copies of stage 3, output held at mid-supply and input at a rail, as in the middle of an edge.
 * A 1 ohm transresistance turns the short-circuit noise current into a voltage that .noise can report.

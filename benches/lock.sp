@@ -1,7 +1,8 @@
-* DLL lock from the slow end with the capacitor reset off
+* DLL lock from the slow end with the capacitor reset off, to 3 us after EN
 
 .include spice/dl_core.spice
 .include spice/dll.spice
+.include spice/tap_route.spice
 
 vdd vdd 0 {vdd}
 
@@ -14,14 +15,11 @@ ven en_source 0 pulse(0 {vdd} 20n 200p 200p 10u 20u)
 ren en_source en 50
 
 xrx ref line_en refg refb vdd 0 ref_rx
-xsync en refb tap0b tap0n line_en rel_a rel_b cap_rstn rstn vdd 0 en_sync
-xdll refg rel_a rel_b vdd ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap0b tap0n nbias vctrl vdd 0 dll
+xsync en refb ck0b ck0n line_en rel_a rel_b cap_rstn rstn vdd 0 en_sync
+xdll refg rel_a rel_b vdd ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap0b tap0n ck0b ck0n nbias vctrl vdd 0 dll
 
-* logic clock and reset loads
-xrefb0 refb 0 0 0 vdd vdd qrefb0 sky130_fd_sc_hd__dfxtp_1
-xrefb1 refb 0 0 0 vdd vdd qrefb1 sky130_fd_sc_hd__dfxtp_1
-xrefb2 refb 0 0 0 vdd vdd qrefb2 sky130_fd_sc_hd__dfxtp_1
-xrefb3 refb 0 0 0 vdd vdd qrefb3 sky130_fd_sc_hd__dfxtp_1
+* logic clock and reset loads, REF into the kit clock gate of tdc_digital
+xrefgate refb 0 0 0 vdd vdd refgclk sky130_fd_sc_hd__dlclkp_1
 crstn rstn 0 10f
 
 * capture banks, clocks held low
@@ -58,28 +56,33 @@ xcap2_14 0 tap14 0 0 vdd vdd qcap2_14 sky130_fd_sc_hd__dfxtp_1
 xcap1_15 0 tap15 0 0 vdd vdd qcap1_15 sky130_fd_sc_hd__dfxtp_1
 xcap2_15 0 tap15 0 0 vdd vdd qcap2_15 sky130_fd_sc_hd__dfxtp_1
 
-* coarse counter clocks, four flops on each tap0 buffer as in coarse, held in reset
-xclk_tap0b_0 tap0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_1 tap0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_2 tap0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_3 tap0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_0 tap0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_1 tap0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_2 tap0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_3 tap0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
+* coarse counter clocks, four flops on each tap0 clock buffer as in coarse, held in reset
+xclk_tap0b_0 ck0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_1 ck0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_2 ck0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_3 ck0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_0 ck0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_1 ck0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_2 ck0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_3 ck0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
 
 ccap_rstn cap_rstn 0 2f
 
-* start at the slow end
-.ic v(vctrl)=0
+* start at the slow end; start_fast=1 starts at VDD instead
+.param start_fast=0
+.ic v(vctrl)={start_fast*vdd}
+
+* The lock point moved by 18 ps at tt between the default trtol of 7 and 1, and 1 agrees with a
+* 20 ps maximum step within 0.2 ps, so every loop deck integrates with trtol=1.
+.option klu trtol=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tap0) v(xdll.xcore.tap16) v(vctrl)
-tran 50p 0.82u
-wrdata lock_waves.txt v(tap0) v(xdll.xcore.tap16) v(vctrl)
+save v(en) v(tap0) v(xdll.tap16) v(vctrl)
+tran 50p 3.02u
+wrdata lock_waves.txt v(en) v(tap0) v(xdll.tap16) v(vctrl)
 .endc
 
 .end

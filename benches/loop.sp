@@ -2,6 +2,7 @@
 
 .include spice/dl_core.spice
 .include spice/dll.spice
+.include spice/tap_route.spice
 
 vdd vdd 0 {vdd}
 
@@ -14,14 +15,11 @@ ven en_source 0 pulse(0 {vdd} 20n 200p 200p 10u 20u)
 ren en_source en 50
 
 xrx ref line_en refg refb vdd 0 ref_rx
-xsync en refb tap0b tap0n line_en rel_a rel_b cap_rstn rstn vdd 0 en_sync
-xdll refg rel_a rel_b cap_rstn ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap0b tap0n nbias vctrl vdd 0 dll
+xsync en refb ck0b ck0n line_en rel_a rel_b cap_rstn rstn vdd 0 en_sync
+xdll refg rel_a rel_b cap_rstn ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap0b tap0n ck0b ck0n nbias vctrl vdd 0 dll
 
-* logic clock and reset loads
-xrefb0 refb 0 0 0 vdd vdd qrefb0 sky130_fd_sc_hd__dfxtp_1
-xrefb1 refb 0 0 0 vdd vdd qrefb1 sky130_fd_sc_hd__dfxtp_1
-xrefb2 refb 0 0 0 vdd vdd qrefb2 sky130_fd_sc_hd__dfxtp_1
-xrefb3 refb 0 0 0 vdd vdd qrefb3 sky130_fd_sc_hd__dfxtp_1
+* logic clock and reset loads, REF into the kit clock gate of tdc_digital
+xrefgate refb 0 0 0 vdd vdd refgclk sky130_fd_sc_hd__dlclkp_1
 crstn rstn 0 10f
 
 * capture banks, clocks held low
@@ -58,15 +56,15 @@ xcap2_14 0 tap14 0 0 vdd vdd qcap2_14 sky130_fd_sc_hd__dfxtp_1
 xcap1_15 0 tap15 0 0 vdd vdd qcap1_15 sky130_fd_sc_hd__dfxtp_1
 xcap2_15 0 tap15 0 0 vdd vdd qcap2_15 sky130_fd_sc_hd__dfxtp_1
 
-* coarse counter clocks, four flops on each tap0 buffer as in coarse, held in reset
-xclk_tap0b_0 tap0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_1 tap0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_2 tap0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_3 tap0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_0 tap0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_1 tap0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_2 tap0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_3 tap0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
+* coarse counter clocks, four flops on each tap0 clock buffer as in coarse, held in reset
+xclk_tap0b_0 ck0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_1 ck0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_2 ck0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0b_3 ck0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_0 ck0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_1 ck0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_2 ck0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
+xclk_tap0n_3 ck0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
 
 * control voltage can be forced through rforce, open while the loop runs free
 .param rforce_ohm=1e12 vforce_v=1
@@ -82,17 +80,26 @@ rtest_dn test_dn_source test_dn 50
 xcp_test test_up test_dn nbias test_out vdd 0 cp
 vtest_out test_out 0 dc 0.9
 
+* The lock point moved by 18 ps at tt between the default trtol of 7 and 1, and 1 agrees with a
+* 20 ps maximum step within 0.2 ps, so every loop deck integrates with trtol=1.
+.option klu trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tap0) v(xdll.xcore.tap16) v(vctrl) i(vforce) v(force) v(test_out) i(vtest_out)
+save v(en) v(tap0) v(xdll.tap16) v(vctrl) v(xdll.xpfd_a.reset_n) v(xdll.xpfd_b.reset_n) i(vforce) v(force)
++ v(test_out) i(vtest_out)
 
 * free run from reset, locked point from its last 100 ns
 tran 50p 0.8u
-wrdata loop_free.txt v(tap0) v(xdll.xcore.tap16) v(vctrl)
-let vlock = 1
+wrdata loop_free.txt v(en) v(tap0) v(xdll.tap16) v(vctrl) v(xdll.xpfd_a.reset_n) v(xdll.xpfd_b.reset_n)
+let vlock = -1
 meas tran vlock avg v(vctrl) from=0.7u to=0.8u
+if vlock < 0
+  echo loop bench failed, no locked control voltage
+  quit 1
+end
 
 * pump current and line delay 20 mV either side of it
 let vlow = vlock - 0.02
@@ -104,11 +111,11 @@ alterparam rforce_ohm=1
 alterparam vforce_v=$vlow
 reset
 tran 50p 150n
-wrdata loop_low.txt v(tap0) v(xdll.xcore.tap16) v(force) i(vforce)
+wrdata loop_low.txt v(en) v(tap0) v(xdll.tap16) v(force) i(vforce)
 alterparam vforce_v=$vhigh
 reset
 tran 50p 150n
-wrdata loop_high.txt v(tap0) v(xdll.xcore.tap16) v(force) i(vforce)
+wrdata loop_high.txt v(en) v(tap0) v(xdll.tap16) v(force) i(vforce)
 
 * capacitance at the control node, 1 MHz
 alterparam vforce_v=$vlock
@@ -118,16 +125,18 @@ let cap_imag = imag(i(vforce))
 let cap_freq = real(frequency)
 wrdata loop_ac.txt cap_freq cap_imag
 
-* spare pump current over the control range, up alone then down alone
+* spare pump current over the control range, within 0.35 V of either rail, up alone then down alone
+let vtop = @vdd[dc] - 0.35
+set vtop = "$&vtop"
 alterparam test_up_v=1
 alterparam test_dn_v=0
 reset
-dc vtest_out 0.35 1.45 0.05
+dc vtest_out 0.35 $vtop 0.05
 wrdata loop_pump_up.txt v(test_out) i(vtest_out)
 alterparam test_up_v=0
 alterparam test_dn_v=1
 reset
-dc vtest_out 0.35 1.45 0.05
+dc vtest_out 0.35 $vtop 0.05
 wrdata loop_pump_dn.txt v(test_out) i(vtest_out)
 .endc
 

@@ -81,6 +81,8 @@ xco tap0b tap0n rstn startck stopck rs0 rs1 rs2 rs3 fs0 fs1 fs2 fs3 rp0 rp1 rp2 
 
 xread clk rstn startck stopck qs0 qs1 qs2 qs3 qs4 qs5 qs6 qs7 qs8 qs9 qs10 qs11 qs12 qs13 qs14 qs15 qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14 qp15 rs0 rs1 rs2 rs3 fs0 fs1 fs2 fs3 rp0 rp1 rp2 rp3 fp0 fp1 fp2 fp3 code0 code1 code2 code3 code4 code5 code6 code7 code8 valid ovf tdc_readout_rtl
 
+.option klu
+
 .control
 set num_threads=1
 save start stop tap0 startck stopck xcs.ck0 xcs.ck1 xcs.ck2 xcs.ck3 xcp.ck0 xcp.ck1 xcp.ck2 xcp.ck3

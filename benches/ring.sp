@@ -1,21 +1,29 @@
 * Calibration ring oscillator from enable, in each dither and trim state
 
+.include spice/dl_core.spice
+
 vdd vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
 
-* bias reference
-ibias vdd ibias 10u
-vctrl vctrl_source 0 {vdd/2}
+* NBIAS comes from the line core as in the macro, with the line input held low and VCTRL near
+* its locked value at tt
+vbias bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+vin in_source 0 0
+rin in_source in 50
+vctrl vctrl_source 0 1.35
 rctrl vctrl_source vctrl 50
-xbias ibias vctrl vn_line vp_line nbias vdd 0 dl_bias
+xcore in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap0b tap0n tap16b tap16n ck0b ck0n vctrl ibias nbias vdd 0 dl_core
 
-* EN runs the ring four times; DITHER and TRIM change only while it is off
-ven en_source 0 pwl(0 0 20n 0 20.2n {vdd} 190n {vdd} 190.2n 0 220n 0 220.2n {vdd} 390n {vdd} 390.2n 0
-+ 420n 0 420.2n {vdd} 590n {vdd} 590.2n 0 620n 0 620.2n {vdd} 790n {vdd} 790.2n 0)
+* EN runs the ring four times; DITHER and TRIM change only while it is off. Each window holds
+* five periods of a ring four times slower than normal, so a starved ring still gets a frequency.
+ven en_source 0 pwl(0 0 20n 0 20.2n {vdd} 220n {vdd} 220.2n 0 250n 0 250.2n {vdd} 450n {vdd} 450.2n 0
++ 480n 0 480.2n {vdd} 680n {vdd} 680.2n 0 710n 0 710.2n {vdd} 910n {vdd} 910.2n 0)
 ren en_source en 50
-vdither dither_source 0 pwl(0 0 205n 0 205.2n {vdd} 405n {vdd} 405.2n 0 605n 0 605.2n {vdd})
+vdither dither_source 0 pwl(0 0 235n 0 235.2n {vdd} 465n {vdd} 465.2n 0 695n 0 695.2n {vdd})
 rdither dither_source dither 50
-vtrim trim_source 0 pwl(0 0 405n 0 405.2n {vdd})
+vtrim trim_source 0 pwl(0 0 465n 0 465.2n {vdd})
 rtrim trim_source trim 50
 
 xring en dither trim nbias out vdd_ring 0 ring
@@ -26,12 +34,14 @@ xbuf out 0 0 vdd vdd ring_logic sky130_fd_sc_hd__buf_1
 cclk ring_clk 0 5f
 clogic ring_logic 0 2f
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(dither) v(trim) v(out) i(vring)
-tran 20p 840n
+tran 20p 960n 0 40p
 wrdata ring_waves.txt v(vdd) v(en) v(dither) v(trim) v(out) i(vring)
 .endc
 

@@ -3,10 +3,14 @@
 .include spice/legtdc.spice
 .include spice/dll.spice
 .include spice/dl_core.spice
+.include spice/tap_route.spice
 .include spice/tdc_readout.spice
 
 * start phases within a REF period; tap0 rises after REF falls, so these put the START codes near 6 and 22
 .param phase_a=7.9n phase_b=2.9n
+
+* the first START comes 560 ns after EN, after lock at every corner
+.param enable=10n first=570n
 
 * supply, measured
 vdd vdd 0 {vdd}
@@ -18,27 +22,29 @@ ibias bench ibias 10u
 * reference, enable, START and STOP through 50 ohm
 vref ref_src 0 pulse(0 {vdd} 0.9n 200p 200p 4.8n 10n)
 rref ref_src ref 50
-ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
+ven en_src 0 pwl(0 0 {enable} 0 {enable+0.2n} {vdd})
 ren en_src en 50
+
+* each interval at both start phases
 vstart start_src 0 pwl(0 0
-+ {450n+phase_a-0.1n} 0 {450n+phase_a+0.1n} {vdd} {450n+phase_a+2.9n} {vdd} {450n+phase_a+3.1n} 0
-+ {500n+phase_b-0.1n} 0 {500n+phase_b+0.1n} {vdd} {500n+phase_b+2.9n} {vdd} {500n+phase_b+3.1n} 0
-+ {550n+phase_a-0.1n} 0 {550n+phase_a+0.1n} {vdd} {550n+phase_a+2.9n} {vdd} {550n+phase_a+3.1n} 0
-+ {610n+phase_b-0.1n} 0 {610n+phase_b+0.1n} {vdd} {610n+phase_b+2.9n} {vdd} {610n+phase_b+3.1n} 0
-+ {670n+phase_a-0.1n} 0 {670n+phase_a+0.1n} {vdd} {670n+phase_a+2.9n} {vdd} {670n+phase_a+3.1n} 0
-+ {730n+phase_b-0.1n} 0 {730n+phase_b+0.1n} {vdd} {730n+phase_b+2.9n} {vdd} {730n+phase_b+3.1n} 0
-+ {790n+phase_a-0.1n} 0 {790n+phase_a+0.1n} {vdd} {790n+phase_a+2.9n} {vdd} {790n+phase_a+3.1n} 0
-+ {870n+phase_b-0.1n} 0 {870n+phase_b+0.1n} {vdd} {870n+phase_b+2.9n} {vdd} {870n+phase_b+3.1n} 0)
++ {first+phase_a-0.1n} 0 {first+phase_a+0.1n} {vdd} {first+phase_a+2.9n} {vdd} {first+phase_a+3.1n} 0
++ {first+50n+phase_b-0.1n} 0 {first+50n+phase_b+0.1n} {vdd} {first+50n+phase_b+2.9n} {vdd} {first+50n+phase_b+3.1n} 0
++ {first+100n+phase_a-0.1n} 0 {first+100n+phase_a+0.1n} {vdd} {first+100n+phase_a+2.9n} {vdd} {first+100n+phase_a+3.1n} 0
++ {first+150n+phase_b-0.1n} 0 {first+150n+phase_b+0.1n} {vdd} {first+150n+phase_b+2.9n} {vdd} {first+150n+phase_b+3.1n} 0
++ {first+200n+phase_a-0.1n} 0 {first+200n+phase_a+0.1n} {vdd} {first+200n+phase_a+2.9n} {vdd} {first+200n+phase_a+3.1n} 0
++ {first+250n+phase_b-0.1n} 0 {first+250n+phase_b+0.1n} {vdd} {first+250n+phase_b+2.9n} {vdd} {first+250n+phase_b+3.1n} 0
++ {first+300n+phase_a-0.1n} 0 {first+300n+phase_a+0.1n} {vdd} {first+300n+phase_a+2.9n} {vdd} {first+300n+phase_a+3.1n} 0
++ {first+370n+phase_b-0.1n} 0 {first+370n+phase_b+0.1n} {vdd} {first+370n+phase_b+2.9n} {vdd} {first+370n+phase_b+3.1n} 0)
 rstart start_src start 50
 vstop stop_src 0 pwl(0 0
-+ {450n+phase_a+1.1n-0.1n} 0 {450n+phase_a+1.1n+0.1n} {vdd} {450n+phase_a+1.1n+2.9n} {vdd} {450n+phase_a+1.1n+3.1n} 0
-+ {500n+phase_b+1.1n-0.1n} 0 {500n+phase_b+1.1n+0.1n} {vdd} {500n+phase_b+1.1n+2.9n} {vdd} {500n+phase_b+1.1n+3.1n} 0
-+ {550n+phase_a+4.7n-0.1n} 0 {550n+phase_a+4.7n+0.1n} {vdd} {550n+phase_a+4.7n+2.9n} {vdd} {550n+phase_a+4.7n+3.1n} 0
-+ {610n+phase_b+4.7n-0.1n} 0 {610n+phase_b+4.7n+0.1n} {vdd} {610n+phase_b+4.7n+2.9n} {vdd} {610n+phase_b+4.7n+3.1n} 0
-+ {670n+phase_a+9.3n-0.1n} 0 {670n+phase_a+9.3n+0.1n} {vdd} {670n+phase_a+9.3n+2.9n} {vdd} {670n+phase_a+9.3n+3.1n} 0
-+ {730n+phase_b+9.3n-0.1n} 0 {730n+phase_b+9.3n+0.1n} {vdd} {730n+phase_b+9.3n+2.9n} {vdd} {730n+phase_b+9.3n+3.1n} 0
-+ {790n+phase_a+27.6n-0.1n} 0 {790n+phase_a+27.6n+0.1n} {vdd} {790n+phase_a+27.6n+2.9n} {vdd} {790n+phase_a+27.6n+3.1n} 0
-+ {870n+phase_b+27.6n-0.1n} 0 {870n+phase_b+27.6n+0.1n} {vdd} {870n+phase_b+27.6n+2.9n} {vdd} {870n+phase_b+27.6n+3.1n} 0)
++ {first+phase_a+1.1n-0.1n} 0 {first+phase_a+1.1n+0.1n} {vdd} {first+phase_a+1.1n+2.9n} {vdd} {first+phase_a+1.1n+3.1n} 0
++ {first+50n+phase_b+1.1n-0.1n} 0 {first+50n+phase_b+1.1n+0.1n} {vdd} {first+50n+phase_b+1.1n+2.9n} {vdd} {first+50n+phase_b+1.1n+3.1n} 0
++ {first+100n+phase_a+4.7n-0.1n} 0 {first+100n+phase_a+4.7n+0.1n} {vdd} {first+100n+phase_a+4.7n+2.9n} {vdd} {first+100n+phase_a+4.7n+3.1n} 0
++ {first+150n+phase_b+4.7n-0.1n} 0 {first+150n+phase_b+4.7n+0.1n} {vdd} {first+150n+phase_b+4.7n+2.9n} {vdd} {first+150n+phase_b+4.7n+3.1n} 0
++ {first+200n+phase_a+9.3n-0.1n} 0 {first+200n+phase_a+9.3n+0.1n} {vdd} {first+200n+phase_a+9.3n+2.9n} {vdd} {first+200n+phase_a+9.3n+3.1n} 0
++ {first+250n+phase_b+9.3n-0.1n} 0 {first+250n+phase_b+9.3n+0.1n} {vdd} {first+250n+phase_b+9.3n+2.9n} {vdd} {first+250n+phase_b+9.3n+3.1n} 0
++ {first+300n+phase_a+27.6n-0.1n} 0 {first+300n+phase_a+27.6n+0.1n} {vdd} {first+300n+phase_a+27.6n+2.9n} {vdd} {first+300n+phase_a+27.6n+3.1n} 0
++ {first+370n+phase_b+27.6n-0.1n} 0 {first+370n+phase_b+27.6n+0.1n} {vdd} {first+370n+phase_b+27.6n+2.9n} {vdd} {first+370n+phase_b+27.6n+3.1n} 0)
 rstop stop_src stop 50
 
 * calibration off: the mux selects START and the ring is stopped
@@ -57,7 +63,8 @@ xread refb rstn startck stopck qs0 qs1 qs2 qs3 qs4 qs5 qs6 qs7 qs8 qs9 qs10 qs11
 + fs3 rp0 rp1 rp2 rp3 fp0 fp1 fp2 fp3 code0 code1 code2 code3 code4 code5 code6 code7 code8 valid
 + ovf tdc_readout_rtl
 
-* logic input loads, estimated until tdc_digital is synthesised
+* logic loads until tdc_digital is synthesised: REF into its kit clock gate, 3 fF on each result bit
+xrefgate refb 0 0 0 vdd vdd refgclk sky130_fd_sc_hd__dlclkp_1
 cl_qs0 qs0 0 3f
 cl_qs1 qs1 0 3f
 cl_qs2 qs2 0 3f
@@ -107,12 +114,15 @@ cl_fp1 fp1 0 3f
 cl_fp2 fp2 0 3f
 cl_fp3 fp3 0 3f
 
+* trtol=1 as in the lock and loop decks; the XSPICE readout would force it anyway
+.option klu trtol=1
+
 .control
 set num_threads=1
 save v(vdd) i(vdd) en start stop valid ovf code0 code1 code2 code3 code4 code5 code6 code7
 + code8 xa.tap0 xa.tap1 xa.tap2 xa.tap3 xa.tap4 xa.tap5 xa.tap6 xa.tap7 xa.tap8 xa.tap9 xa.tap10 xa.tap11
-+ xa.tap12 xa.tap13 xa.tap14 xa.tap15 xa.xdll.xcore.tap16 xa.xstart.ck0 xa.xstop.ck0
-tran 50p 1050n
++ xa.tap12 xa.tap13 xa.tap14 xa.tap15 xa.xdll.tap16 xa.xstart.ck0 xa.xstop.ck0
+tran 50p 1110n
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vdd)
@@ -132,7 +142,7 @@ let tap12 = v(xa.tap12)
 let tap13 = v(xa.tap13)
 let tap14 = v(xa.tap14)
 let tap15 = v(xa.tap15)
-let tap16 = v(xa.xdll.xcore.tap16)
+let tap16 = v(xa.xdll.tap16)
 let bankck_start = v(xa.xstart.ck0)
 let bankck_stop = v(xa.xstop.ck0)
 wrdata top.txt vdd en start stop bankck_start bankck_stop idd valid ovf code0 code1 code2 code3 code4 code5

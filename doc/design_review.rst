@@ -95,3 +95,141 @@ covers the finding; where that part is not built yet, the case stands in ``signo
      - After the mux returns, event flags stay cleared and READY low until START has been seen
        low. The logic bench includes the mux and this case.
      - Not built yet: the sequencer and the logic bench are not written.
+
+Review of the first cut
+-----------------------
+
+The first cut (schematics, benches, readout RTL and CI) was read again by two reviewers who had no
+part in it, one reading the netlists and one the measurement code, RTL, tests and CI, and ``top``
+was run with intervals and START phases that the benches do not use. A later reading of the work
+orders that follow added W1 to W6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - V1
+     - Each tap0 edge was paired with the next tap 16 edge, so the line delay was read modulo T and
+       a line locked at 15.03 ns read +19.5 ps, passing the rows that exist to catch it.
+     - serious
+     - Line delays counted from the empty line (the k-th tap 16 edge belongs to the k-th tap0
+       edge after the line input opens), worst error over the last 20 periods, and a goal holding
+       the slow end of the line at or under 13.5 ns.
+     - pytest case with a 15 ns line that must fail; ``lock`` (false_lock, lock_mismatch);
+       ``line`` (goal on delay_slow_ns) at every corner.
+   * - V2
+     - ``model_error_lsb`` counted tap crossings between the banks' clock pins, which is the code
+       less the flops' sampling offset, so model_agreement was met without a model.
+     - serious
+     - The count keeps its own name and no limit; ``model_error_lsb`` is not printed until the
+       model predicts the codes.
+     - ``top`` prints the tap count under its new name; model_agreement stands in
+       ``signoff/pending`` until the model exists.
+   * - V3
+     - At ss_hot the loop locked 486 ns after the start and the first START came at 458 ns.
+     - serious
+     - ``top`` fails a run whose first START comes before lock; conversions start after lock at
+       every corner.
+     - ``top`` at every corner; a pytest case with an early START.
+   * - V4
+     - The pump's dummy-node amplifier (1.2 uA tail, 2/0.5 pair) held the dummy node about 16 mV
+       from VCTRL under mismatch, about 30 ps sigma of static phase error for the two pumps.
+     - serious
+     - Larger tail and pair (C/gm near 100 ps) and pump devices of about four times the area.
+     - ``make lock-mismatch`` (``lock`` with 10 samples at tt and ss_cold), recorded in the
+       README; lock_mismatch with 5 samples in CI.
+   * - V5
+     - At ss_cold the line delayed 3.99 ns at the fast end with no route on the taps; about 4 fF a
+       tap would pin the loop at VDD.
+     - serious
+     - 7 fF of estimated route on every tap outside the core and a stronger control path.
+     - ``line``: delay_fast_ns at every corner, with a goal at 4.0 ns.
+   * - V6
+     - TAP0B and TAP0N also clocked ``coarse`` and ``en_sync`` outside the core, so the lock
+       point moved by 6.8 ps per fF at tt and 14.8 ps per fF at ss_cold.
+     - serious
+     - Each of the four PFD input nets drives only its PFD and one kit buffer; ``coarse`` and
+       ``en_sync`` hang behind tap0's, and twin buffers on tap 16 replace the dummy flops.
+     - ``top`` and ``lock`` agree on the lock point within 10 ps at every corner.
+   * - V7
+     - Scaled from the kit's Liberty the PFD reset pulse is 450 to 540 ps at ss and 130 to 150 ps
+       at ff_cold against 150 to 250 ps; ``lock`` and ``top`` settled 19 ps apart at ff_cold.
+     - moderate
+     - Print the pulse width at every corner; run ``lock`` from the fast end at ff_cold and
+       explain the gap.
+     - ``loop`` (reset pulse width) at every corner; the ff_cold run in the design notes.
+   * - V8
+     - CI took 93 of its 120 minutes with half of the specification built.
+     - serious
+     - KLU in every transient deck, a shorter ``top`` timeline, faults on short benches, each
+       bench's wall time from the CI run in the README.
+     - The CI run's wall time and CPU minutes, recorded in the README.
+   * - V9
+     - A 2.3 ns interval read 6 codes at tt where the line's tap edges between the banks' clock
+       pins count 7: the banks sample away from their clock pins by different amounts for rising
+       and falling data.
+     - moderate
+     - Measure each bank's sampling offset for both data senses at each corner and give it to
+       the model.
+     - ``capture`` at every corner (offsets printed for the model).
+   * - V10
+     - A START 12 ns after STOP overwrites the START bank before the result is read, turning a
+       correct 330 into 475 with VALID.
+     - moderate
+     - OVF when a START arrives before the previous result has been taken.
+     - Comes with the calibration logic and its logic bench; in ``signoff/pending``.
+   * - V11
+     - ``return`` statements stop Yosys's default reader, which the stock flow uses.
+     - moderate
+     - Plain assignments and a Yosys read of the RTL in ``make rtl``.
+     - Comes with the calibration logic; in ``signoff/pending``.
+   * - V12
+     - The README's two commands installed nothing, and the ring's off current took the smallest
+       window.
+     - minor
+     - ``make setup`` installs what the project imports and ``make check`` depends on it; the off
+       current is the largest window.
+     - ``.ci/run`` calls ``make check`` on a clean clone; pytest case with the windows in both
+       orders.
+   * - W1
+     - No feedback amplifier but the loop showed its stability; the pump's amplifier sits in a
+       unity-gain loop that V4 enlarges.
+     - serious
+     - Each such amplifier in its own loop with its real load at the locked point.
+     - ``amps`` (amplifier_stability) at every corner.
+   * - W2
+     - ``lock`` ended 0.82 us after EN where false_lock is defined at 3 us.
+     - serious
+     - ``lock`` runs to 3 us on the loop's blocks alone.
+     - ``lock`` (false_lock, lock_mismatch).
+   * - W3
+     - ``top`` would read a current estimate that another bench makes, which a clean clone does
+       not have.
+     - serious
+     - ``make`` runs the activity simulation, the flow and the power analysis before
+       ``signoff run``.
+     - Comes with the flow; supply_current stays in ``signoff/pending``.
+   * - W4
+     - The model's prediction in ``top`` could again start from the banks' clock pins, or use
+       stale offsets typed in from another bench.
+     - serious
+     - Predict from the source edge times, this run's tap delays, and a characterisation copy of
+       the receiver and one bank inside the same deck.
+     - Comes with the model; model_agreement stays in ``signoff/pending``.
+   * - W5
+     - CI's hour was not shared out, and ``make check`` ran only ``signoff/legtdc.toml``.
+     - serious
+     - This work order ends within 45 minutes with its CPU minutes summed; ``make check`` runs
+       ``signoff run`` on every configuration in ``signoff/``.
+     - The CI run's time in the README.
+   * - W6
+     - The crossings ran only ``top``, where the ring is stopped.
+     - moderate
+     - ``make crossings`` runs the shortest bench of each block at each crossing, and ``top``
+       once at each.
+     - ``make crossings``, results in the README.

@@ -6,15 +6,18 @@ import sys
 
 import numpy as np
 
-from .line import PERIOD, phase_errors
-from .waves import WaveError, read_table
+from .line import PERIOD, SETTLED_PERIODS, lock_time, phase_errors, settled_error
+from .waves import WaveError, crossings, read_table, window_mean
 
+EN = "v(en)"
 TAP0 = "v(tap0)"
-TAP16 = "v(xdll.xcore.tap16)"
+TAP16 = "v(xdll.tap16)"
+RESETS = ["v(xdll.xpfd_a.reset_n)", "v(xdll.xpfd_b.reset_n)"]
 # The loop counts as locked when the free run ends within one LSB of half a period.
 # Static error is judged by the lock benches, not here.
 LOCK_LIMIT = PERIOD / 32
-SETTLED_PERIODS = 5
+ERROR_LIMIT = 60e-12
+FORCED_PERIODS = 10
 
 
 def midlevel(wave):
@@ -22,10 +25,25 @@ def midlevel(wave):
     return 0.5 * (np.min(wave) + np.max(wave))
 
 
+def period_errors(columns):
+    """Tap0 rising edge times and phase errors, counted from the empty line at the EN rising edge."""
+    time, tap0 = columns["time"], columns[TAP0]
+    level = midlevel(tap0)
+    enable = crossings(time, columns[EN], level, True)
+    if len(enable) != 1:
+        raise WaveError(f"EN rises {len(enable)} times")
+    when, errors = phase_errors(time, tap0, columns[TAP16], level, enable[0])
+    return enable[0], when, errors
+
+
 def final_error(columns, periods=SETTLED_PERIODS):
+    """Worst phase error over the last periods of a run, sign kept, in seconds."""
+    return settled_error(period_errors(columns)[2], periods)
+
+
+def mean_error(columns, periods=SETTLED_PERIODS):
     """Mean phase error over the last periods of a run, in seconds."""
-    time, tap0, tap16 = columns["time"], columns[TAP0], columns[TAP16]
-    starts, errors = phase_errors(time, tap0, tap16, midlevel(tap0))
+    errors = period_errors(columns)[2]
     if len(errors) < periods:
         raise WaveError(f"only {len(errors)} periods reached tap 16")
     return float(np.mean(errors[-periods:]))
@@ -33,18 +51,28 @@ def final_error(columns, periods=SETTLED_PERIODS):
 
 def line_delay(columns, periods=SETTLED_PERIODS):
     """Mean line delay (rising and falling) over the last periods, in seconds."""
-    return final_error(columns, periods) + PERIOD / 2
+    return mean_error(columns, periods) + PERIOD / 2
 
 
-def mean_over_periods(time, value, periods):
-    """Average of value over the last whole periods of the record."""
-    end = time[-1]
-    start = end - periods * PERIOD
-    if start < time[0]:
-        raise WaveError("record shorter than the averaging window")
-    inside = time >= start
-    t, v = time[inside], value[inside]
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+def reset_pulses(time, reset_n, level, start):
+    """Widths of the low pulses of a PFD's reset after start."""
+    falls = crossings(time, reset_n, level, False)
+    rises = crossings(time, reset_n, level, True)
+    falls = falls[falls > start]
+    index = np.searchsorted(rises, falls, side="right")
+    inside = index < len(rises)
+    if not np.any(inside):
+        raise WaveError(f"no reset pulse after {start * 1e9:.1f} ns")
+    return rises[index[inside]] - falls[inside]
+
+
+def reset_width_range(columns, periods=SETTLED_PERIODS):
+    """Narrowest and widest reset pulse of either PFD over the last periods of the free run."""
+    time = columns["time"]
+    level = midlevel(columns[TAP0])
+    start = time[-1] - periods * PERIOD
+    widths = np.concatenate([reset_pulses(time, columns[name], level, start) for name in RESETS])
+    return float(np.min(widths)), float(np.max(widths))
 
 
 def capacitance(path):
@@ -57,12 +85,13 @@ def capacitance(path):
     return -imag / (2 * math.pi * freq)
 
 
-def forced_point(path, periods=10):
+def forced_point(path, periods=FORCED_PERIODS):
     """Forced control voltage, line delay and mean pump current into the control node."""
-    names = ["time", TAP0, TAP16, "v(force)", "i(vforce)"]
+    names = ["time", EN, TAP0, TAP16, "v(force)", "i(vforce)"]
     columns = read_table(path, names)
     delay = line_delay(columns, periods)
-    current = mean_over_periods(columns["time"], columns["i(vforce)"], periods)
+    time = columns["time"]
+    current = window_mean(time, columns["i(vforce)"], time[-1] - periods * PERIOD, time[-1])
     return float(columns["v(force)"][-1]), delay, current
 
 
@@ -109,24 +138,29 @@ def loop_figures(free_error, low, high, cap):
 
 
 def run_lock(folder):
-    columns = read_table(os.path.join(folder, "lock_waves.txt"), ["time", TAP0, TAP16, "v(vctrl)"])
-    error = final_error(columns)
-    print(f"phase_error_ps = {error * 1e12:.2f}")
+    columns = read_table(os.path.join(folder, "lock_waves.txt"), ["time", EN, TAP0, TAP16, "v(vctrl)"])
+    enable, when, errors = period_errors(columns)
+    print(f"phase_error_ps = {settled_error(errors) * 1e12:.2f}")
+    print(f"phase_error_mean_ps = {np.mean(errors[-SETTLED_PERIODS:]) * 1e12:.2f}")
+    print(f"lock_time_ns = {lock_time(when, errors, enable, ERROR_LIMIT) * 1e9:.1f}")
     print(f"vctrl_lock_v = {columns['v(vctrl)'][-1]:.4f}")
 
 
 def run_loop(folder):
-    free = read_table(os.path.join(folder, "loop_free.txt"), ["time", TAP0, TAP16, "v(vctrl)"])
-    free_error = final_error(free)
+    free = read_table(os.path.join(folder, "loop_free.txt"), ["time", EN, TAP0, TAP16, "v(vctrl)", *RESETS])
+    free_error = mean_error(free)
     low = forced_point(os.path.join(folder, "loop_low.txt"))
     high = forced_point(os.path.join(folder, "loop_high.txt"))
     cap = capacitance(os.path.join(folder, "loop_ac.txt"))
     figures, locked = loop_figures(free_error, low, high, cap)
     volts, current_up, current_down = pump_currents(os.path.join(folder, "loop_pump_up.txt"),
                                                     os.path.join(folder, "loop_pump_dn.txt"))
+    narrowest, widest = reset_width_range(free)
     print(f"free_error_ps = {free_error * 1e12:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"pfd_reset_min_ps = {narrowest * 1e12:.1f}")
+    print(f"pfd_reset_max_ps = {widest * 1e12:.1f}")
     print(f"pump_mismatch_pct = {pump_mismatch(current_up, current_down) * 100:.3g}")
     print(f"pump_up_min_ua = {np.min(current_up) * 1e6:.4g}")
     print(f"pump_down_min_ua = {np.min(current_down) * 1e6:.4g}")

@@ -6,25 +6,40 @@ from .waves import WaveError, crossings, next_after
 
 PERIOD = 10e-9
 LSB = PERIOD / 32
+SETTLED_PERIODS = 20
 
 
-def line_delays(time, tap0, tap16, level):
+def line_delays(time, tap0, tap16, level, opened):
     """Rising and falling line delays, tap0 to tap 16, each with the time of the tap0 edge that launched it.
 
-    Tap 16 has tap0's polarity. Each tap0 edge is paired with the next tap 16 edge of the same sense,
-    which is the one it launched while the line is shorter than one period.
+    Tap 16 has tap0's polarity. The line must be empty at `opened` (before the line input opens), so
+    the k-th tap 16 edge of each sense after it belongs to the k-th tap0 edge of that sense. A line
+    held at 1.5 periods then reads 15 ns rather than 5 ns.
     """
-    rising = crossings(time, tap0, level, True)
-    falling = crossings(time, tap0, level, False)
-    d_rise = next_after(crossings(time, tap16, level, True), rising) - rising
-    d_fall = next_after(crossings(time, tap16, level, False), falling) - falling
-    keep_r, keep_f = np.isfinite(d_rise), np.isfinite(d_fall)
-    return (rising[keep_r], d_rise[keep_r]), (falling[keep_f], d_fall[keep_f])
+    time = np.asarray(time, float)
+    if not time[0] <= opened < time[-1]:
+        raise WaveError(f"the line opens at {opened:.4g} s, outside the record")
+    before0, before16 = np.interp(opened, time, tap0) > level, np.interp(opened, time, tap16) > level
+    if before0 != before16:
+        raise WaveError("tap0 and tap 16 differ when the line opens, so the line is not empty")
+    delays = []
+    for rising in (True, False):
+        launched = crossings(time, tap0, level, rising)
+        arrived = crossings(time, tap16, level, rising)
+        launched, arrived = launched[launched > opened], arrived[arrived > opened]
+        if len(arrived) > len(launched):
+            raise WaveError(f"tap 16 has {len(arrived)} {'rising' if rising else 'falling'} edges "
+                            f"after the line opens and tap0 only {len(launched)}")
+        launched = launched[:len(arrived)]
+        if np.any(arrived <= launched):
+            raise WaveError("a tap 16 edge comes before the tap0 edge that launches it")
+        delays.append((launched, arrived - launched))
+    return delays[0], delays[1]
 
 
-def phase_errors(time, tap0, tap16, level):
+def phase_errors(time, tap0, tap16, level, opened):
     """Per period: time of the tap0 rising edge, and the mean of rising and falling line delays minus T/2."""
-    (t_rise, d_rise), (t_fall, d_fall) = line_delays(time, tap0, tap16, level)
+    (t_rise, d_rise), (t_fall, d_fall) = line_delays(time, tap0, tap16, level, opened)
     if len(t_rise) == 0 or len(t_fall) == 0:
         raise WaveError("the line has no complete edge at tap 16")
     # each rising delay pairs with the falling delay of the tap0 falling edge that follows it
@@ -32,6 +47,15 @@ def phase_errors(time, tap0, tap16, level):
     inside = index < len(t_fall)
     mean = 0.5 * (d_rise[inside] + d_fall[index[inside]])
     return t_rise[inside], mean - PERIOD / 2
+
+
+def settled_error(errors, periods=SETTLED_PERIODS):
+    """The worst phase error, sign kept, over the last periods of a run."""
+    errors = np.asarray(errors, float)
+    if len(errors) < periods:
+        raise WaveError(f"only {len(errors)} periods reached tap 16, {periods} are judged")
+    last = errors[-periods:]
+    return float(last[np.argmax(np.abs(last))])
 
 
 def lock_time(times, errors, enable, limit):

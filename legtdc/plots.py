@@ -20,7 +20,7 @@ from .waves import crossings, read_table  # noqa: E402
 def lock_plot(table, path, note):
     time, level = table["time"], float(np.median(table["vdd"])) / 2
     enable = crossings(time, table["en"], level, True)[0]
-    when, errors = phase_errors(time, table["tap0"], table["tap16"], level)
+    when, errors = phase_errors(time, table["tap0"], table["tap16"], level, enable)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot((when - enable) * 1e9, errors * 1e12, ".-", markersize=3)
     axis.axhspan(-60, 60, color="0.9", label="+-60 ps")

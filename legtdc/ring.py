@@ -17,6 +17,7 @@ SYNC_CYCLES = 2
 PERIOD_TOLERANCE = 0.05
 SWING = 0.1
 SETTLED_PERIODS = 5
+MIN_PERIODS = 4
 
 STATES = {(False, False): "f_base_mhz", (True, False): "f_dither_mhz",
           (False, True): "f_trim_mhz", (True, True): "f_trim_dither_mhz"}
@@ -53,17 +54,19 @@ def enable_windows(time, enable, level):
 def run_in_window(time, out, vdd, rise, fall):
     """Start-up time and settled frequency of the ring in one EN window.
 
+    The settled period is the mean of the last five periods, or of the last half of them where
+    the window holds fewer than ten, so that a ring several times too slow still gets a frequency.
     Oscillation counts as started at the first OUT rising edge from which every cycle swings to
-    within 10% of both rails and every period is within 5% of the settled one, the mean over the
-    last five periods.
+    within 10% of both rails and every period is within 5% of the settled one.
     """
     inside = (time >= rise) & (time <= fall)
     t, v = time[inside], out[inside]
     edges = crossings(t, v, vdd / 2, True)
-    if len(edges) < SETTLED_PERIODS + 2:
+    if len(edges) < MIN_PERIODS + 1:
         raise WaveError(f"only {len(edges)} ring edges between {rise * 1e9:.1f} and {fall * 1e9:.1f} ns")
     periods = np.diff(edges)
-    settled = float(np.mean(periods[-SETTLED_PERIODS:]))
+    count = min(SETTLED_PERIODS, len(periods) // 2)
+    settled = float(np.mean(periods[-count:]))
     good = np.abs(periods / settled - 1) <= PERIOD_TOLERANCE
     for k in range(len(periods)):
         cycle = (t >= edges[k]) & (t <= edges[k + 1])
@@ -71,13 +74,16 @@ def run_in_window(time, out, vdd, rise, fall):
         good[k] &= low <= SWING * vdd and high >= (1 - SWING) * vdd
     bad = np.nonzero(~good)[0]
     first = 0 if len(bad) == 0 else bad[-1] + 1
-    if len(periods) - first < SETTLED_PERIODS:
+    if len(periods) - first < count:
         raise WaveError(f"the ring does not settle between {rise * 1e9:.1f} and {fall * 1e9:.1f} ns")
     return edges[first] - rise, 1 / settled
 
 
 def off_current(time, current, enable, level, margin=5e-9):
-    """Mean supply current with EN low, before the first enable and after the last one."""
+    """Largest mean current drawn with EN low, before the first enable and after the last one.
+
+    The short gaps between enables are left out because DITHER and TRIM switch inside them.
+    """
     rises = crossings(time, enable, level, True)
     falls = crossings(time, enable, level, False)
     if len(rises) == 0 or len(falls) == 0:
@@ -111,7 +117,7 @@ def ring_figures(columns):
         raise WaveError(f"no run in state {', '.join(missing)}")
     slowest = min(figures.values())
     # the supply source reads negative while it delivers current
-    off = -off_current(time, columns["i(vring)"], columns["v(en)"], level)
+    off = off_current(time, -columns["i(vring)"], columns["v(en)"], level)
     return dict(start_ns=max(starts) * 1e9, **{name: figures[name] / 1e6 for name in STATES.values()},
                 cal_time_us=calibration_time(slowest) * 1e6, off_current_na=off * 1e9)
 

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .line import LSB, PERIOD, lock_time, phase_errors, stage_delays
-from .waves import WaveError, crossings, next_after, read_table
+from .line import LSB, PERIOD, SETTLED_PERIODS, lock_time, phase_errors, settled_error, stage_delays
+from .waves import WaveError, crossings, next_after, read_table, window_mean
 
 TAPS = [f"tap{k}" for k in range(17)]
 CODE = [f"code{k}" for k in range(9)]
@@ -47,11 +47,11 @@ def conversions(time, start, stop, valid, ovf, code_bits, level):
     return rows
 
 
-def model_code(time, taps, level, t_start, t_stop):
-    """The code that an ideal readout of this line gives: tap edges between the two sampling instants.
+def tap_count(time, taps, level, t_start, t_stop):
+    """Tap edges between two sampling instants, which is the interval in LSB as this line divides it.
 
-    Each of the 16 latched taps changes state once per 32nd of a period, so the count of their
-    crossings between START and STOP is the interval in LSB as this line divides it.
+    Each of the 16 latched taps changes state once per 32nd of a period. This is a recount of the
+    line, not a model of the converter, and it is printed for diagnosis only.
     """
     count = 0
     for tap in taps[:16]:
@@ -60,25 +60,24 @@ def model_code(time, taps, level, t_start, t_stop):
     return float(count)
 
 
+def lock_problem(first_start, enable, locked):
+    """Why the conversions of a run cannot count, or None when the first START comes after lock."""
+    if np.isnan(locked):
+        return "the loop is not locked at the end of the run"
+    if not first_start > enable + locked:
+        return (f"the first START comes {(first_start - enable) * 1e9:.1f} ns after EN, "
+                f"before the loop locks at {locked * 1e9:.1f} ns")
+    return None
+
+
 def supply(time, current, idle_start, windows):
     """Idle mean current plus the largest extra charge of one conversion window, spread over 1 us."""
     end = time[-1]
     if end - idle_start < PERIOD:
         raise WaveError("the idle window is shorter than one period")
-    idle = _mean(time, current, idle_start, end)
-    extra = [_charge(time, current, a, b) - idle * (b - a) for a, b in windows]
+    idle = window_mean(time, current, idle_start, end)
+    extra = [(window_mean(time, current, a, b) - idle) * (b - a) for a, b in windows]
     return idle, idle + max(extra) / SPREAD
-
-
-def _charge(time, current, a, b):
-    inside = (time > a) & (time < b)
-    t = np.concatenate([[a], time[inside], [b]])
-    i = np.concatenate([[np.interp(a, time, current)], current[inside], [np.interp(b, time, current)]])
-    return np.trapezoid(i, t)
-
-
-def _mean(time, current, a, b):
-    return _charge(time, current, a, b) / (b - a)
 
 
 def digital_estimate_ua(root):
@@ -93,7 +92,7 @@ def digital_estimate_ua(root):
         raise WaveError(f"{path} does not hold one number: {text[:40]!r}") from None
 
 
-def figures(table, digital_ua):
+def figures(table, digital_ua, notes):
     time, vdd = table["time"], float(np.median(table["vdd"]))
     level = vdd / 2
     taps = [table[name] for name in TAPS]
@@ -102,28 +101,34 @@ def figures(table, digital_ua):
     enable = crossings(time, table["en"], level, True)
     if len(enable) != 1:
         raise WaveError(f"EN rises {len(enable)} times")
-    when, errors = phase_errors(time, taps[0], taps[16], level)
+    when, errors = phase_errors(time, taps[0], taps[16], level, enable[0])
     idle_start = time[-1] - IDLE_PERIODS * PERIOD
-    idle = when > idle_start
-    if not idle.any():
+    if not np.any(when > idle_start):
         raise WaveError("no locked period in the idle window")
-    out.append(("phase_error_ps", np.mean(errors[idle]) * 1e12))
-    out.append(("lock_time_ns", lock_time(when, errors, enable[0], LOCK_LIMIT) * 1e9))
+    locked = lock_time(when, errors, enable[0], LOCK_LIMIT)
+    out.append(("phase_error_ps", settled_error(errors) * 1e12))
+    out.append(("phase_error_mean_ps", np.mean(errors[-SETTLED_PERIODS:]) * 1e12))
+    out.append(("lock_time_ns", locked * 1e9))
 
     rows = conversions(time, table["start"], table["stop"], table["valid"], table["ovf"],
                        [table[name] for name in CODE], level)
+    problem = lock_problem(rows[0][0], enable[0], locked)
+    if problem:
+        notes.append(f"{problem}, so every code is void")
     # the banks sample at their flops' clock pins, after the clock tree
     startck = crossings(time, table["bankck_start"], level, True)
     stopck = crossings(time, table["bankck_stop"], level, True)
     windows = []
     for t_start, interval, code in rows:
+        if problem:
+            code = np.nan
         out.append(("interval_ns", interval * 1e9))
         out.append(("code", code))
         out.append(("error_lsb", code - interval / LSB))
         sampled_start = next_after(startck, [t_start])[0]
         sampled_stop = next_after(stopck, [t_start + interval])[0]
-        predicted = model_code(time, taps, level, sampled_start, sampled_stop)
-        out.append(("model_error_lsb", predicted - code))
+        count = tap_count(time, taps, level, sampled_start, sampled_stop)
+        out.append(("tap_count_minus_code_lsb", count - code))
         windows.append((t_start - 1e-9, t_start - 1e-9 + CONVERSION_PERIODS * PERIOD))
 
     transistors, total = supply(time, table["idd"], idle_start, windows)
@@ -144,12 +149,15 @@ def main():
     try:
         table = read_table(folder / "top.txt", COLUMNS)
         digital = digital_estimate_ua(root)
-        values = figures(table, digital)
+        notes = []
+        values = figures(table, digital, notes)
     except WaveError as error:
         print(f"top: {error}", file=sys.stderr)
         return 1
     if digital is None:
-        print("note: the flow has given no current estimate for tdc_digital yet, so supply_ua is nan")
+        notes.append("the flow has given no current estimate for tdc_digital yet, so supply_ua is nan")
+    for note in notes:
+        print(f"note: {note}")
     for name, value in values:
         print(f"{name} = {value:.6g}")
     return 0

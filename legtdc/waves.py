@@ -58,3 +58,17 @@ def next_after(events, times):
     inside = index < len(events)
     found[inside] = events[index[inside]]
     return found
+
+
+def window_mean(time, value, start, end):
+    """Time average of value from start to end, trapezoidal, with both ends interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not end > start:
+        raise WaveError(f"window {start:.4g} to {end:.4g} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise WaveError(f"window {start:.4g} to {end:.4g} s lies outside the record "
+                        f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (end - start))

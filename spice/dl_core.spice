@@ -1,6 +1,7 @@
 * delay line core: replica, 16 stages, end dummy, bias and equal tap loads
 
-.subckt dl_core IN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP0B TAP0N TAP16B TAP16N VCTRL IBIAS NBIAS VDD VSS
+.subckt dl_core IN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
++ TAP15 TAP16 TAP0B TAP0N TAP16B TAP16N CK0B CK0N VCTRL IBIAS NBIAS VDD VSS
 
 xbias IBIAS VCTRL VN VP NBIAS VDD VSS dl_bias
 
@@ -64,20 +65,11 @@ xdinv14 TAP14 VSS VSS VDD VDD dinv14 sky130_fd_sc_hd__inv_1
 xdbuf15 TAP15 VSS VSS VDD VDD dbuf15 sky130_fd_sc_hd__buf_1
 xdinv15 TAP15 VSS VSS VDD VDD dinv15 sky130_fd_sc_hd__inv_1
 
-* tap 16 stands in for the two capture banks
-xdcap1 VSS TAP16 VSS VSS VDD VDD dq1 sky130_fd_sc_hd__dfxtp_1
-xdcap2 VSS TAP16 VSS VSS VDD VDD dq2 sky130_fd_sc_hd__dfxtp_1
-
-* five more clock pins on each tap 16 buffer, held in reset, so tap 16 paths load like tap0 paths
-xdtap16b_1 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q1 sky130_fd_sc_hd__dfrtp_1
-xdtap16b_2 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q2 sky130_fd_sc_hd__dfrtp_1
-xdtap16b_3 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q3 sky130_fd_sc_hd__dfrtp_1
-xdtap16b_4 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q4 sky130_fd_sc_hd__dfrtp_1
-xdtap16b_5 TAP16B VSS VSS VSS VSS VDD VDD dtap16b_q5 sky130_fd_sc_hd__dfrtp_1
-xdtap16n_1 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q1 sky130_fd_sc_hd__dfrtp_1
-xdtap16n_2 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q2 sky130_fd_sc_hd__dfrtp_1
-xdtap16n_3 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q3 sky130_fd_sc_hd__dfrtp_1
-xdtap16n_4 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q4 sky130_fd_sc_hd__dfrtp_1
-xdtap16n_5 TAP16N VSS VSS VSS VSS VDD VDD dtap16n_q5 sky130_fd_sc_hd__dfrtp_1
+* each PFD input drives one kit buffer and nothing else; coarse and en_sync hang behind tap0's,
+* and the tap 16 twins are there so both PFD paths see the same load
+xck0b TAP0B VSS VSS VDD VDD CK0B sky130_fd_sc_hd__buf_1
+xck0n TAP0N VSS VSS VDD VDD CK0N sky130_fd_sc_hd__buf_1
+xck16b TAP16B VSS VSS VDD VDD ck16b sky130_fd_sc_hd__buf_1
+xck16n TAP16N VSS VSS VDD VDD ck16n sky130_fd_sc_hd__buf_1
 
 .ends dl_core

@@ -9,18 +9,21 @@ from legtdc.waves import WaveError
 PERIOD = 10e-9
 
 
-def square(time, delay, high_time=PERIOD / 2):
-    """A 0/1.8 V square wave of the reference period, its rising edges at delay + n T."""
-    phase = np.mod(time - delay, PERIOD)
-    return np.where(phase < high_time, 1.8, 0.0)
+def from_edges(time, falls, rises, ramp=60e-12):
+    """A 0/1.8 V wave that starts high and crosses 0.9 V exactly at each listed fall and rise."""
+    def steps(edges):
+        return np.clip((time[:, None] - np.asarray(edges)[None, :]) / ramp + 0.5, 0, 1).sum(axis=1)
+    return 1.8 * (1 - steps(falls) + steps(rises))
 
 
-def waves(d_rise, d_fall, periods=12, step=5e-12):
-    """tap0 and tap 16 with the given rising and falling line delays."""
-    time = np.arange(0, periods * PERIOD, step)
-    tap0 = square(time, 1e-9)
-    tap16 = square(time, 1e-9 + d_rise, PERIOD / 2 + d_fall - d_rise)
-    return {"time": time, dll.TAP0: tap0, dll.TAP16: tap16}
+def waves(d_rise, d_fall, periods=30, step=5e-12):
+    """EN, tap0 and tap 16 of a line that is empty until EN, with the given rising and falling delays."""
+    time = np.arange(0, 25e-9 + (periods + 1) * PERIOD, step)
+    falls = 25e-9 + PERIOD * np.arange(periods)
+    rises = falls + PERIOD / 2
+    enable = 1.8 - from_edges(time, [20e-9], [])
+    return {"time": time, dll.EN: enable, dll.TAP0: from_edges(time, falls, rises),
+            dll.TAP16: from_edges(time, falls + d_fall, rises + d_rise)}
 
 
 def write_table(path, columns):
@@ -31,7 +34,12 @@ def write_table(path, columns):
 
 def test_error_is_mean_of_rise_and_fall():
     error = dll.final_error(waves(5.2e-9, 4.9e-9))
-    assert error == pytest.approx(50e-12, abs=2e-12)
+    assert error == pytest.approx(50e-12, abs=1e-12)
+    assert dll.mean_error(waves(5.2e-9, 4.9e-9)) == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_a_line_locked_at_one_and_a_half_periods_fails():
+    assert dll.final_error(waves(15.03e-9, 15.01e-9)) == pytest.approx(10.02e-9, abs=1e-12)
 
 
 def test_late_line_gives_positive_error():
@@ -89,7 +97,18 @@ def test_lock_post_reads_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dll.main(["dll", "lock"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["phase_error_ps"]) == pytest.approx(20.0, abs=2.0)
+    assert float(lines["phase_error_ps"]) == pytest.approx(20.0, abs=0.5)
+    assert float(lines["lock_time_ns"]) == pytest.approx(10.0, abs=0.05)
+
+
+def test_lock_post_fails_a_line_at_one_and_a_half_periods(tmp_path, monkeypatch, capsys):
+    columns = waves(15.03e-9, 15.01e-9)
+    columns["v(vctrl)"] = np.full_like(columns["time"], 0.0)
+    write_table(tmp_path / "lock_waves.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main(["dll", "lock"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["phase_error_ps"]) == pytest.approx(10020.0, abs=0.5)
 
 
 def test_capacitance_sign(tmp_path):
@@ -104,7 +123,7 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "lock_waves.txt").write_text("time v(tap0) v(xdll.xcore.tap16) v(vctrl)\n0 1 x 2\n")
+    (tmp_path / "lock_waves.txt").write_text("time v(en) v(tap0) v(xdll.tap16) v(vctrl)\n0 0 1 x 2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dll.main(["dll", "lock"]) == 1
 
@@ -151,3 +170,35 @@ def test_pump_sweeps_must_match(tmp_path):
     write_pump(tmp_path / "dn.txt", np.array([0.35, 0.9, 1.40]), np.full(3, -5e-6))
     with pytest.raises(WaveError):
         dll.pump_currents(tmp_path / "up.txt", tmp_path / "dn.txt")
+
+
+def reset_wave(time, falls, widths):
+    return from_edges(time, falls, np.asarray(falls) + np.asarray(widths))
+
+
+def test_reset_pulses_are_measured_low_time():
+    time = np.arange(0, 100e-9, 5e-12)
+    falls = 10e-9 + PERIOD * np.arange(8)
+    widths = np.linspace(180e-12, 240e-12, 8)
+    found = dll.reset_pulses(time, reset_wave(time, falls, widths), 0.9, 35e-9)
+    assert found == pytest.approx(widths[3:], abs=1e-12)
+
+
+def test_reset_range_takes_both_detectors_in_either_order():
+    time = np.arange(0, 300e-9, 5e-12)
+    falls = 10e-9 + PERIOD * np.arange(29)
+    narrow = reset_wave(time, falls, np.full(29, 140e-12))
+    wide = reset_wave(time, falls, np.full(29, 260e-12))
+    tap0 = np.where(np.mod(time, PERIOD) < PERIOD / 2, 1.8, 0.0)
+    for a, b in ((narrow, wide), (wide, narrow)):
+        columns = {"time": time, dll.TAP0: tap0, dll.RESETS[0]: a, dll.RESETS[1]: b}
+        assert dll.reset_width_range(columns) == pytest.approx((140e-12, 260e-12), abs=1e-12)
+
+
+def test_missing_reset_pulses_fail():
+    time = np.arange(0, 300e-9, 5e-12)
+    tap0 = np.where(np.mod(time, PERIOD) < PERIOD / 2, 1.8, 0.0)
+    columns = {"time": time, dll.TAP0: tap0, dll.RESETS[0]: np.full_like(time, 1.8),
+               dll.RESETS[1]: np.full_like(time, 1.8)}
+    with pytest.raises(WaveError):
+        dll.reset_width_range(columns)

@@ -6,7 +6,7 @@ from legtdc.waves import WaveError
 
 VDD = 1.8
 EDGE = 100e-12
-WINDOWS = [(20e-9, 190e-9), (220e-9, 390e-9), (420e-9, 590e-9), (620e-9, 790e-9)]
+WINDOWS = [(20e-9, 270e-9), (300e-9, 400e-9), (430e-9, 530e-9), (560e-9, 660e-9)]
 ORDER = [(0, 0), (1, 0), (0, 1), (1, 1)]
 
 
@@ -35,7 +35,8 @@ def oscillation(rise, fall, frequency, slow_cycles):
     return corners
 
 
-def columns(frequencies, slow_cycles=(2, 2, 2, 2), off_amps=1e-9, end=840e-9):
+def columns(frequencies, slow_cycles=(2, 2, 2, 2), off_amps=(1e-9, 1e-9), end=710e-9):
+    """Bench columns; off_amps is the EN-low current before the first window and after the last."""
     time = np.arange(0, end, 10e-12)
     enable, dither, trim, out = [(0, 0.0)], [(0, 0.0)], [(0, 0.0)], [(0, VDD)]
     for (rise, fall), (d, t), frequency, slow in zip(WINDOWS, ORDER, frequencies, slow_cycles):
@@ -44,7 +45,8 @@ def columns(frequencies, slow_cycles=(2, 2, 2, 2), off_amps=1e-9, end=840e-9):
         trim.append((rise - 10e-9, t * VDD))
         out += oscillation(rise, fall, frequency, slow)
     en_wave = ramps(enable, time)
-    current = np.where(en_wave > VDD / 2, -50e-6, -off_amps)
+    off = np.where(time < WINDOWS[-1][1], off_amps[0], off_amps[1])
+    current = np.where(en_wave > VDD / 2, -50e-6, -off)
     return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(en)": en_wave, "v(dither)": ramps(dither, time),
             "v(trim)": ramps(trim, time), "v(out)": ramps(out, time), "i(vring)": current}
 
@@ -85,8 +87,27 @@ def test_start_is_the_worst_window(slow_cycles):
 
 
 def test_off_current_is_positive_nanoamps():
-    figures = ring.ring_figures(columns([100e6] * 4, off_amps=2e-9))
+    figures = ring.ring_figures(columns([100e6] * 4, off_amps=(2e-9, 2e-9)))
     assert figures["off_current_na"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("off_amps", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_off_current_is_the_larger_window(off_amps):
+    figures = ring.ring_figures(columns([100e6] * 4, off_amps=off_amps))
+    assert figures["off_current_na"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_four_times_slower_ring_gets_a_failing_cal_time():
+    # the starved ring of the planted fault: about five periods in the base window
+    figures = ring.ring_figures(columns([25e6, 105e6, 110e6, 115e6], slow_cycles=(1, 2, 2, 2)))
+    assert figures["f_base_mhz"] == pytest.approx(25, rel=1e-3)
+    assert figures["cal_time_us"] == pytest.approx(ring.calibration_time(25e6) * 1e6, rel=1e-3)
+    assert figures["cal_time_us"] > 250
+
+
+def test_window_with_too_few_edges_fails():
+    with pytest.raises(WaveError):
+        ring.ring_figures(columns([14e6, 105e6, 110e6, 115e6], slow_cycles=(0, 2, 2, 2)))
 
 
 def test_ring_that_stops_fails():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from legtdc import top
-from legtdc.line import LSB, PERIOD, lock_time, phase_errors, stage_delays
+from legtdc.line import LSB, PERIOD
 from legtdc.waves import WaveError, crossings, read_table
 
 STEP = 2e-12
@@ -29,42 +29,6 @@ def test_crossings_of_a_ramp():
     assert len(crossings(time, value, 0.9, False)) == 0
 
 
-def test_phase_error_is_mean_of_rise_and_fall_minus_half_period():
-    time = np.arange(0, 200e-9, STEP)
-    tap0 = smooth(square(time, 1e-9, 1e-9))
-    tap16 = smooth(square(time, 1e-9 + 5.1e-9, 1e-9 + 4.95e-9))
-    when, errors = phase_errors(time, tap0, tap16, VDD / 2)
-    assert np.median(errors) == pytest.approx(25e-12, abs=2e-12)
-    # rise and fall swapped gives the same mean, a late line the opposite sign
-    tap16_early = smooth(square(time, 1e-9 + 4.9e-9, 1e-9 + 4.95e-9))
-    _, early = phase_errors(time, tap0, tap16_early, VDD / 2)
-    assert np.median(early) == pytest.approx(-75e-12, abs=2e-12)
-
-
-def test_lock_time_counts_from_enable_to_the_last_miss():
-    times = np.arange(10) * 10e-9
-    errors = np.array([500, 300, 100, 70, 50, 20, -65, 30, 10, 5]) * 1e-12
-    assert lock_time(times, errors, 2e-9, 60e-12) == pytest.approx(70e-9 - 2e-9)
-    assert lock_time(times, errors[::-1] * 0 + 10e-12, 0, 60e-12) == pytest.approx(0)
-    assert np.isnan(lock_time(times, np.append(errors[:-1], 100e-12), 0, 60e-12))
-
-
-def test_stage_delays_follow_each_tap():
-    time = np.arange(0, 100e-9, STEP)
-    rise_delay, fall_delay = 320e-12, 300e-12
-    taps, at_r, at_f = [], 1e-9, 1e-9
-    for k in range(3):
-        taps.append(smooth(square(time, at_r, at_f, invert=bool(k % 2))))
-        # a stage fed a rising edge makes a falling one, delayed by fall_delay
-        if k % 2 == 0:
-            at_r, at_f = at_r + fall_delay, at_f + rise_delay
-        else:
-            at_r, at_f = at_r + rise_delay, at_f + fall_delay
-    rise, fall = stage_delays(time, taps, VDD / 2, 20e-9)
-    assert rise == pytest.approx([rise_delay] * 2, abs=3e-12)
-    assert fall == pytest.approx([fall_delay] * 2, abs=3e-12)
-
-
 def pulse(time, at, width=2e-9):
     return np.where((time >= at) & (time < at + width), VDD, 0.0)
 
@@ -89,13 +53,19 @@ def test_conversions_refuse_unpaired_edges():
         top.conversions(time, pulse(time, 10e-9), 0 * time, 0 * time, 0 * time, [0 * time] * 9, VDD / 2)
 
 
-def test_model_code_counts_tap_edges_between_samples():
+def test_tap_count_counts_tap_edges_between_samples():
     time = np.arange(0, 60e-9, STEP)
     taps = [smooth(square(time, 1e-9 + k * LSB, 1e-9 + k * LSB, invert=bool(k % 2))) for k in range(17)]
     # 10 LSB after the 3rd edge: 10 tap edges
     t_start = 11e-9 + 2.5 * LSB
-    assert top.model_code(time, taps, VDD / 2, t_start, t_start + 10 * LSB) == 10
-    assert top.model_code(time, taps, VDD / 2, t_start, t_start + 40 * LSB) == 40
+    assert top.tap_count(time, taps, VDD / 2, t_start, t_start + 10 * LSB) == 10
+    assert top.tap_count(time, taps, VDD / 2, t_start, t_start + 40 * LSB) == 40
+
+
+def test_a_start_before_lock_voids_the_codes():
+    assert top.lock_problem(500e-9, 20e-9, 400e-9) is None
+    assert "before the loop locks" in top.lock_problem(400e-9, 20e-9, 400e-9)
+    assert "not locked" in top.lock_problem(900e-9, 20e-9, np.nan)
 
 
 def test_supply_adds_the_worst_conversion_spread_over_a_microsecond():
@@ -131,3 +101,59 @@ def test_digital_estimate_missing_gives_none_and_garbled_fails(tmp_path):
     (tmp_path / "build" / "flow" / "tdc_digital_current_ua.txt").write_text("ten")
     with pytest.raises(WaveError):
         top.digital_estimate_ua(tmp_path)
+
+
+def edge_wave(time, edges, start_high, ramp=60e-12):
+    """A rail-to-rail wave that toggles at each listed time, crossing VDD/2 exactly there."""
+    levels = [VDD if start_high else 0.0]
+    points = [time[0]]
+    for at in np.sort(edges):
+        points += [at - ramp / 2, at + ramp / 2]
+        levels += [levels[-1], VDD - levels[-1]]
+    return np.interp(time, points, levels)
+
+
+def top_table(first_start, error_decay=60e-9):
+    """A whole-circuit record: EN at 10 ns, a line opening at 25 ns whose error decays from -1 ns,
+    and a 4.7 ns conversion every 50 ns from first_start that reads code 15."""
+    time = np.arange(0, 700e-9, 5e-12)
+    falls = 25e-9 + PERIOD * np.arange(66)
+    rises = falls + PERIOD / 2
+    table = {"time": time, "vdd": np.full_like(time, VDD), "idd": np.full_like(time, 150e-6)}
+    table["en"] = edge_wave(time, [10e-9], False)
+    for k in range(17):
+        line = PERIOD / 2 - 1e-9 * np.exp(-(np.concatenate([falls, rises]) - 25e-9) / error_decay)
+        table[f"tap{k}"] = edge_wave(time, np.concatenate([falls, rises]) + k * line / 16, k % 2 == 0)
+    starts = first_start + 50e-9 * np.arange(4)
+    stops = starts + 4.7e-9
+    table["start"] = edge_wave(time, np.concatenate([starts, starts + 3e-9]), False)
+    table["stop"] = edge_wave(time, np.concatenate([stops, stops + 3e-9]), False)
+    table["bankck_start"] = edge_wave(time, np.concatenate([starts, starts + 3e-9]) + 0.4e-9, False)
+    table["bankck_stop"] = edge_wave(time, np.concatenate([stops, stops + 3e-9]) + 0.4e-9, False)
+    table["valid"] = edge_wave(time, np.concatenate([stops + 25e-9, stops + 35e-9]), False)
+    table["ovf"] = np.zeros_like(time)
+    for k in range(9):
+        table[f"code{k}"] = np.full_like(time, VDD * ((15 >> k) & 1))
+    return table
+
+
+def test_codes_count_only_after_lock():
+    notes = []
+    values = top.figures(top_table(450e-9), None, notes)
+    codes = [value for name, value in values if name == "code"]
+    errors = [value for name, value in values if name == "error_lsb"]
+    assert codes == [15.0] * 4
+    assert errors == pytest.approx([15 - 4.7e-9 / LSB] * 4)
+    lock = dict(values)["lock_time_ns"]
+    assert 150 < lock < 300
+    assert abs(dict(values)["phase_error_ps"]) < 1
+    assert not notes
+
+
+def test_a_start_before_lock_voids_every_code():
+    notes = []
+    values = top.figures(top_table(100e-9), None, notes)
+    assert all(np.isnan(value) for name, value in values if name in ("code", "error_lsb"))
+    assert any("before the loop locks" in note for note in notes)
+    # the lock figures are still there to read
+    assert abs(dict(values)["phase_error_ps"]) < 1

@@ -18,6 +18,70 @@ devices were five times the bias diodes instead of four, and the inverter switch
 current weak. The control device is now 0.5/2 um and the floor device 1.2/1 um; `line` at tt
 gives K = 8.76 ns/V, a fast end of 2.52 ns and a slow end of 9.42 ns.
 
+**No room for the tap routes.** With 7 fF of route estimate on every tap, `line` gave a fast end
+of 5.95 ns and a slow end of 15.7 ns at ss_cold, and its search never reached 5 ns; at tt the ends
+were 4.06 and 15.6 ns and K was 4.0 ns/V. The standard-Vt p diode (0.75/0.25 um) needed 1.2 to
+1.4 V of gate drive at ss_cold, where a pfet's threshold at L = 0.25 um is about 1.06 V, so VP
+fell to 0.2 V, the control device ran in triode and the p starvers had no headroom. The p diode,
+its copy to the n side, the p starvers and the p switches are now low-Vt devices at L = 0.35 um,
+the starvers are 7.5 times their diodes, and the floor and control devices were widened to
+1.36/1 and 1.5/2 um. On the extracted core, `line` gives:
+
+| corner | fast end (ns) | slow end (ns) | VCTRL at 5 ns (V) | K at 5 ns (ns/V) |
+|---|---|---|---|---|
+| tt | 2.28 | 9.34 | 0.853 | 12.7 |
+| ss_hot | 3.54 | 8.60 | 0.895 | 6.6 |
+| ss_cold | 2.79 | 8.83 | 0.890 | 13.3 |
+| ff_cold | 1.52 | 10.99 | 0.862 | 18.5 |
+
+The fast end is now slowest at ss_hot, where the control device gives the least current at
+VCTRL = VDD (46 uA against 59 uA at ss_cold in the scratch runs).
+
+**Multi-finger devices break the kit's models.** In ngspice, nfet_01v8 with nf = 8 at W = 4 um
+and L = 0.25 um stops on a negative pclm, and the same device at L = 0.15 um runs silently with
+about a hundredth of its current. Every device of the core is drawn and simulated as one finger.
+
+**Stage rise and fall differ at ss_cold (open).** In a starved stage fed by a slow ramp, the output
+starts to move only when the switch that was off turns on, so the rising output waits for the
+input to fall a pfet threshold below VDD and the falling output waits for it to rise an nfet
+threshold above VSS. The skew is then about C (|Vtp| - Vtn) / I, and the pfet threshold moves
+by 0.3 V between 125 C and -40 C against 0.12 V for the nfet, so no fixed ratio of the two
+starving currents holds it at every corner. Three attempts were made on a six-stage chain with
+the line's tap loads (scratch runs of the schematic outside signoff, first edge, mean rise minus
+fall over four stages in ps, interpolated to a 5 ns line):
+
+| attempt | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| starting point (standard-Vt p switch) | +28 | +74 at the 6.0 ns fast end | | |
+| 1. low-Vt p switch and starvers | -16 | +31 | -27 | -33 |
+| 2. as 1, n gate from a replica half stage (both switches on, n starver diode-connected through its switch) | | | -53 | -45 |
+| 3. as 1, low-Vt n switch | | +77 | | +20 |
+
+Attempt 2 was run at an earlier sizing with 5x starvers, where attempt 1 gave -30 ps at ss_hot
+and -40 ps at ff_cold. Attempt 1 is kept. A replica with its switch gates at VDD/2 was also tried and drove VN to 1.5 V
+at ss_cold, and putting the switches at the rails doubled the delay without helping.
+On the extracted core, `core` gives the mean stage rise minus fall at lock as -8.4 ps (tt),
+-22.2 ps (ss_hot), +28.7 ps (ss_cold) and -4.0 ps (ff_cold), against the plan's 20 ps. The
+odd taps move by half that, 0.05 LSB, and calibration removes it.
+
+## Layout
+
+**Gate and via rows at a guard-ring corner.** With contacts on two sides of a generated guard
+ring (viagt and viagr), the two mcon rows met at the corner 0.1 um apart (mcon.2). Each ring now
+takes contacts on one side only, and the supply rails run over the other.
+
+**Switch gate contacts too close.** The p switch's gate contact sits below its diffusion and the
+n switch's above, and at 0.09 um apart their poly broke poly.2. The p devices were moved up by
+0.29 um.
+
+**VP shorted to VN.** The first LVS found one net holding both MIM top plates, all starver gates
+and the bias diodes. In the bias, the metal2 drop from a floor device's drain up to the VP bus
+overlapped the drop from a p copy's drain down to the VN bus. The p row moved 0.9 um to the right,
+so no two drops share a column where their spans meet.
+
+**Floor device width snapped.** The device generator drew the 0.675 um floor halves as 0.68 um, so
+the schematic's floor device is now 1.36 um wide, two halves of 0.68 um.
+
 ## Phase detector and pump
 
 **Reset pulse too long.** A NAND and an AND gave a 310 ps reset pulse against the 150 to 250 ps
@@ -46,15 +110,89 @@ never jump. `lock` at tt now settles at +1.6 ps and `loop` gives beta = 0.19 and
 that source's effective width by half the skew. DN goes through two inverters and UP through one,
 so both sides make and break together, and dummy gates equalise the loads.
 
-**Pump up/down mismatch over the control range (open).** The down current rises with VCTRL up to
-about 0.9 V through the sink's finite output resistance, and the up current falls above 1.1 V as
-the source runs out of headroom. The pump sweep in `loop` at tt gives -2.4% near lock but -5.0% at
-1.45 V against the 3% budget. Longer source devices or cascodes are the next step.
+**Dummy-node amplifier out of its range at the tt lock point.** Once the line locked at VCTRL
+1.34 V at tt (`loop` at tt gave vlock = 1.344 V), the five-transistor amplifier's VCTRL input
+device went into triode and the dummy node sat 50 mV below VCTRL. A pump alone, driven by a
+`pfd` in a deck outside signoff at tt, then settled at +70 ps, and `loop` at tt ended 54 ps off
+lock. The amplifier is now two stages: a low Vt pair with low Vt loads, and a second stage at four
+times the loads' current density so that its input sits where the diode side does, whatever VCTRL
+is. The dummy node now follows VCTRL within 0.5 mV from 0.6 to 1.45 V at all four corners (DC
+sweeps outside signoff), and `amps` gives 88 to 93 deg of phase margin at the four corners.
+
+**Steering switches near threshold.** With one nfet steering the sink and one pfet steering the
+source, the nfet at VCTRL 1.34 V had under 0.5 V of gate drive, so the sink node hung a threshold
+below VCTRL and moved by the two switches' Vt difference at every event. Times the node's
+capacitance that was up to 0.5 fC, and six mismatch samples of the pump alone spread from -77 to
++81 ps. The switches are transmission gates now, low Vt where a corner's lock point left them
+weak (the nfets everywhere, the source-side pfets).
+
+**Transmission gates break at the crossing.** Driven from an inverter and its own output, each
+gate pair broke for an inverter delay at one edge and made at the other, and the charge the
+current source parked on its node went to VCTRL at one edge and to the dummy node at the other,
+about 30 ps at tt. A make-before-break drive from NOR and NAND gates was worse (-48 to -107 ps at
+the lock points), because each gate's two devices then switched an inverter apart. Both
+polarities now come through two stages of equal delay (two inverters, or a pass gate and an
+inverter). A pump driven by `pfd`, in the deck outside signoff, settles at +5 ps at tt (VCTRL
+1.34 V), +24 ps at ss_cold (0.72 V), -32 ps at ff_cold (0.81 V) and +23 ps at ss_hot (1.30 V).
+The first cut's pump gave +70, -17, -25 and +144 ps there.
+
+**Random offset of the pump (open).** The dummy node's offset from VCTRL moves about 3 ps of
+static error per mV, and the low Vt pair and loads carry most of the mismatch: with 32 um2 per
+input device the node still sat up to 9 mV off in ten samples. Ten samples of the pump alone at
+tt (ideal 240 ps pulses, outside signoff) spread -13 to +43 ps per pump, about 16 ps sigma, or
+about 11 ps for the two pumps. At ss_cold with 500 ps pulses the source-side gates are still
+weak near 0.72 V and four samples spread -41 to +95 ps per pump. `lock` under mismatch could not
+show either, see below.
+
+**Pump up/down mismatch over the control range.** The down current rose with VCTRL through the
+sink's output resistance and the up current fell near the top. The sinks are 4 times the first
+cut's area and sit under a low Vt cascode whose gate is NBIAS itself, so it needs no bias of its
+own and keeps the sink in saturation. A DC sweep of the pump outside signoff gives at most -2.3%
+at tt, -2.4% at ss_cold, -2.5% at ss_hot and -1.8% at ff_cold over VCTRL from 0.35 V to 0.35 V
+below VDD. Above that the source runs out of headroom at 1.62 V: -14% at ss_cold and -25% at
+ss_hot at 1.45 V, where the first cut gave -12.3% and -17.2%.
+
+**Loop falls to 1.5 periods from the slow end (open).** With the new pump, `lock` at tt and at
+ss_cold ended at VCTRL 0.13 V with the line at 15.6 ns, read as +688 and +786 ps. The line's slow
+end is over 1.5 periods at those corners once the tap routes are on, so from the slow end each
+detector compares an edge with the one after its partner. The first cut's pump hid this: below
+about 0.5 V its amplifier died, the dummy node fell to ground, and the charge it shared gave
++2.3 fC of up charge each cycle at 0.13 V, which pulled VCTRL out before the loop could settle
+there. The slow end of the line has to come under 15 ns at every corner (the plan says 13.5 ns).
 
 **Jitter estimate over its stretch target (open).** `jitter` at tt estimated 19.0 ps rms, most of
 it broadband noise of dl_bias's VN and VP nodes, which carried about 3 fF. 128 fF of MIM
 decoupling on each brought it to 16.1 ps against the stretch 10 ps, so those nodes are not the
 whole story.
+
+**A lock at 1.5 periods read as a lock.** The lock figures paired each tap0 edge with the next
+tap 16 edge, so the line delay was read modulo one period, and a line held at 15.03 ns passed as
++20 ps. The delays are now counted from the empty line: the k-th tap 16 edge of each sense after
+EN belongs to the k-th tap0 edge of that sense, and the figure is the worst of the last 20
+periods. Read this way, `lock` at tt (3 us from the slow end) ends at +9.98 ns, which is a lock
+at 1.5 periods. The line's slow end is 15.6 ns at tt (`line`), above 1.5 periods, so the empty
+line no longer protects the loop. The slow end must come under 13.5 ns before false_lock can pass.
+
+**Lock point moved with the truncation tolerance.** Started near lock at tt, the loop settled at
++88.2 ps with ngspice's default trtol of 7 and at +69.9 ps with trtol=1. A 20 ps maximum step
+with trtol=1 gave +69.8 ps, and trtol 7 with a charge tolerance of 1e-16 gave +69.7 ps (500 ns
+runs of the lock deck started at 1.34 V, outside signoff). The default error control does not see
+the femtofarad nodes of the PFDs and pumps, so each pump pulse carried a few percent too much or
+too little charge. `top` always ran with trtol=1, because ngspice lowers it for XSPICE devices,
+while `lock` and `loop` ran with 7, which accounts for most of the 19 ps between `lock` and `top`
+at ff_cold in the first cut. Every loop deck now sets trtol=1, which costs about 1.15 times the
+CPU time.
+
+**Static phase error over the limit at tt (open).** With each PFD input buffer driving one
+follower, `top` at tt settles at +67.6 ps (mean of the last 20 periods), `lock` started at the
+fast end at +64.2 ps and the free run of `loop` at +64.0 ps, against the 60 ps limit. `loop` gives
+a reset pulse of 258 to 268 ps (low time of either PFD's reset at half supply) against the 150 to
+250 ps budget, a pump mismatch of -5.0% and beta = 0.100 with K = -4.26 ns/V. The error has not
+been broken down into its terms yet.
+
+**REF loaded differently in each bench.** `lock` and `loop` hung four flop clock pins on REFB and
+`top` none. REF's next stage is the kit clock gate in front of tdc_digital, so all three benches
+now load REFB with one dlclkp_1.
 
 ## Calibration ring
 
@@ -80,6 +218,37 @@ expected, because it was narrower than its 2.5 um diode. Every device type now u
 restoring inverters drew 16 uA at ss_hot. EN low now pulls VP to VSS and VN to VDD and opens the
 diodes' source switches.
 
+**Off current read from the quieter window.** The ring's supply source reads negative while it
+delivers, so taking the larger of the two EN-low means picked the smaller current. The post
+script now negates first. `ring` at tt then gave 33 nA instead of 0.4 nA; it is the ring settling
+in the 50 ns after its last window (100 nA just after EN falls, 13 nA 30 ns later), not a leak.
+
+**Ring bench slower with the line core.** Taking NBIAS from `dl_core` instead of `dl_bias`
+made a 830 ns run take 70 s at tt instead of 20 s, with a 20 ps maximum step. A 100 ps step moved
+the frequencies by up to 1.2%; 40 ps stays within 0.1% of the 20 ps run.
+
+## Capture bank
+
+**Rising and falling data sampled apart.** `capture` drives one bank through `edge_rx` with
+tap-like data edges (340 ps from 20 to 80%) and finds, by an 11-step bisection on each data
+sense, the latest data edge that is still captured. The data must reach the D pins this long
+before the clock pins switch, and the clock pins follow the START pin by the delay shown:
+
+| corner | rising data (ps) | falling data (ps) | START pin to clock pins (ps) |
+|---|---|---|---|
+| tt | 84 | 202 | 433 |
+| ss_cold | 150 | 295 | 697 |
+| ss_hot | 139 | 249 | 647 |
+| ff_cold | 43 | 167 | 324 |
+
+The two senses differ by 95 to 145 ps, about 0.4 LSB, so the model takes each sense's offset
+rather than the clock pins' crossing. The four clock branches switch together in the schematic.
+
+**Bisection read a metastable flop.** At ff_cold the last two runs of the bisection lay 1 ps
+apart, inside the flops' metastable window, and the run that should have missed resolved late to
+the new data. The deck now runs to 8 ns so every flop resolves, and repeats the two bounds 3 ps
+further out before writing them.
+
 ## Readout
 
 **d_cosim scrambled a wide port.** The first whole-readout run gave no VALID at all: the Icarus
@@ -103,13 +272,59 @@ from the next run's plot; a `.noise` input source needs `ac 1`; the noise spectr
 before the integrated one.
 
 **Whole-circuit bench run time.** `top` with a 10 ps maximum step ran about 3 s of CPU per
-simulated ns at tt, so 1.35 us would take over an hour. The maximum step is now 50 ps (the error
-control still sets the step near edges), the conversions are packed into 500 ns after lock, and
-the run is 1.05 us: 24 minutes at tt on one core.
+simulated ns at tt, so 1.35 us would take over an hour. The maximum step is now 50 ps, and the
+timeline is EN at 10 ns, eight conversions from 560 ns after EN, and ten idle periods, 1.11 us in
+all. With KLU it takes 17 to 18 minutes at tt on one core of a loaded machine.
 
+**Conversions before lock.** In the first cut the loop locked 486 ns after the start at ss_hot and
+the first START came at 458 ns. The first START now comes 560 ns after EN, and `top` voids every
+code when the loop has not locked before the first START, so convert fails instead of passing on
+a line that is still moving. The lock figures are printed either way.
+
+**Where the time of `top` goes.** At tt `top` has 2,168 transistors and 11,555 equations, and
+1.11 us takes 24,000 time points and 141,000 Newton iterations. Device evaluation is about 75% of
+the CPU time, factoring 10% and solving 3%. The kit's FET models carry a body resistor network
+and source and drain resistors, about five equations a transistor. The step is set by the
+truncation error with trtol=1, not by the 50 ps maximum. These levers were tried against the
+current settings (windows of 100 to 500 ns, outside signoff):
+
+| lever | deck | CPU time | effect |
+|---|---|---|---|
+| KLU | `top` | 1 / 1.39 | tap crossings within 0.1 ps |
+| trtol 7 instead of 1 (`set xtrtol=7`) | `top`, 1.11 us | 1 / 1.29 | lock point +10.4 ps |
+| maximum step 100 or 200 ps at trtol=1 | `lock` | no gain | lock point moves 1.5 ps |
+| maximum step 100 ps at trtol 7 | `lock` | 1 / 1.8 time points | VCTRL off by 86 mV after 100 ns |
+| device bypass | `lock` | 1 / 1.43 | tap 16 edges move 25 ps |
+| Gear integration | `lock` | no gain | tap 16 edges move 13 ps |
+| reltol 2e-3 or 5e-3, vntol 1e-4, abstol 1e-10 | `lock` | under 4% fewer iterations | under 0.5 ps |
+
+Only KLU was kept. Saving fewer nodes changes nothing, since each deck saves only the nodes that
+its post script reads. The next lever is the device count of the benches, not the solver: the
+36 flop stand-ins for the capture banks and coarse are 1,088 of the 1,646 transistors of `lock`,
+and without them the deck ran four times faster. In `top` every device is part of the macro, so
+there the lever is a shorter lock from reset, which sets the first 570 ns of the 1.11 us.
+
+**The 3 us lock bench.** `lock` runs to 3 us after EN with trtol=1, and at tt that took 30 minutes
+on one core. It runs at four corners and five mismatch samples, about 4.5 CPU hours, which is
+more than the rest of the configuration together. A stand-in with only the D side of the kit
+flop (input inverter, master latch and the off transmission gates, 12 of its 24 transistors, with
+the clock nodes tied to the levels that a low clock gives them) ran the lock deck 1.57 times
+faster at tt, with every line delay within 0.4 ps and the lock point within 0.1 ps of the full
+flops (300 ns from 1.34 V, outside signoff). It is not adopted, since the benches load each block
+with its next stage as the kit draws it.
+
+**Gap between `lock` and `top` at ff_cold.** In the first cut `lock` (from the slow end) settled
+19 ps from `top` (from the fast end) at ff_cold. Most of it was numerical, because `lock` ran with
+trtol 7 and `top` with 1, and REFB also carried four flops in `lock` and none in `top`. With
+trtol=1 and one clock gate on REFB in both, `lock` started at the fast end settles at +13.7 ps at
+ff_cold (1 us, outside signoff) and `top` at +14.0 ps, with lock 277 and 276 ns after EN. From the
+slow end `lock` at ff_cold now ends at +10.0 ns, a lock at 1.5 periods, because the line starts
+at 22 ns there. The start point no longer decides the lock point, but it decides whether the loop
+finds the right period.
 **Ring fault gave no value instead of a failing one.** In the whole run the planted ring fault
 (starving device at a quarter width) left 27 of its 40 ring runs without a figure: at tt the
 starved ring made only 6 edges in each 170 ns window of the ring bench, and the post script stops
-when it has fewer than seven. A crash is no catch, so the fault is out of the configuration and on
-the pending list until the bench measures a slow ring (a longer window, or a frequency from the
-edges it has).
+when it has fewer than seven. Each of the four windows is now 200 ns, the post script settles on
+the last half of the periods where a window holds fewer than ten, and a 40 ps maximum step keeps
+the run near 50 s at tt with the line core in it. With the fault applied, `ring` at the four
+corners and two samples each gave 30 to 40 MHz and a calibration time of 411 to 599 us.
