@@ -29,7 +29,7 @@ build/setup.stamp:
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
-netlists: $(CELLS) build/cells/dl_core.spice build/amps/cp_open.spice
+netlists: $(CELLS) build/cells/dl_core.spice build/amps/cp_open.spice build/cells/dfxtp_held.spice
 
 # the drawn core is compared with its SPICE level over the two leaf cells
 build/cells/dl_core.spice: spice/dl_core.spice build/cells/dl_stage.spice build/cells/dl_bias.spice
@@ -52,6 +52,12 @@ build/cells/%.spice: cells/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
 
+# the D-side load of a held capture flop, for the lock and loop benches
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+build/cells/dfxtp_held.spice: $(KIT_CELLS) legtdc/held.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m legtdc.held $< $@
+
 # pump with its amplifier loop cut, for the amps bench
 build/amps/cp_open.spice: build/cells/cp.spice legtdc/amps.py
 	$(PYTHON) -m legtdc.amps open $< $@
@@ -73,11 +79,12 @@ signoff: all
 
 check: build/setup.stamp test signoff
 
-# Runs outside CI. Each writes its folders under build/ and keeps going past a failed bench, so
-# every result is there to record.
+# Runs outside CI. Each corner is its own make target, so `make -j6 crossings` runs them side by
+# side; each writes its folder and log under build/ and keeps going past a failed bench, so every
+# result is there to record. The summary target fails if any of them did.
 SIGNOFF_JOBS ?= 2
 CROSSINGS := sf fs ff_hot_low passives_low passives_high
-CROSSING_BENCHES := ring loop amps lock line capture
+CROSSING_BENCHES := ring loop amps lock line capture top
 
 # top's own deck with EN rising at 13 ns, inside a high half of REF (0.9 to 5.9 ns of each period)
 build/crossings/top_en_high.sp: benches/top.sp
@@ -85,24 +92,36 @@ build/crossings/top_en_high.sp: benches/top.sp
 	sed 's/^\.param enable=10n /.param enable=13n /' $< > $@
 	grep -q '^\.param enable=13n ' $@
 
-crossings: all build/crossings/top_en_high.sp
-	signoff validate crossings/legtdc.toml
-	status=0; \
-	for corner in $(CROSSINGS); do \
-	  signoff sim -j $(SIGNOFF_JOBS) crossings/legtdc.toml $(CROSSING_BENCHES) top --corner $$corner \
-	    --samples 0 --out build/crossings/$$corner || status=1; \
-	done; \
-	signoff sim -j $(SIGNOFF_JOBS) crossings/legtdc.toml top_en_high --corner tt --samples 0 \
-	  --out build/crossings/top_en_high || status=1; \
-	exit $$status
+crossings: $(patsubst %,build/crossings/%.log,$(CROSSINGS) top_en_high)
+	@status=0; for log in $^; do echo "== $$log"; grep -E '^(row|[a-z_]+ [a-z_]+:)' $$log; \
+	  tail -1 $$log; grep -q '^exit status 0$$' $$log || status=1; done; exit $$status
 
-lock-mismatch: all
-	status=0; \
-	for corner in tt ss_cold; do \
-	  signoff sim -j $(SIGNOFF_JOBS) signoff/legtdc.toml lock --corner $$corner --samples 10 \
-	    --out build/lock-mismatch/$$corner || status=1; \
-	done; \
-	exit $$status
+build/crossings/%.log: all build/crossings/top_en_high.sp
+	signoff validate crossings/legtdc.toml
+	{ signoff sim -j $(SIGNOFF_JOBS) crossings/legtdc.toml $(CROSSING_BENCHES) --corner $* \
+	    --samples 0 --out build/crossings/$* 2>&1; echo "legtdc exit $$?"; \
+	  signoff sim -j 1 crossings/dl_core.toml core --corner $* --samples 0 \
+	    --out build/crossings/$*_core 2>&1; echo "dl_core exit $$?"; } > $@.tmp
+	if grep -q ' exit [1-9]' $@.tmp; then echo "exit status 1" >> $@.tmp; \
+	  else echo "exit status 0" >> $@.tmp; fi
+	mv $@.tmp $@
+
+build/crossings/top_en_high.log: all build/crossings/top_en_high.sp
+	{ signoff sim -j 1 crossings/legtdc.toml top_en_high --corner tt --samples 0 \
+	    --out build/crossings/top_en_high 2>&1; echo "legtdc exit $$?"; } > $@.tmp
+	if grep -q ' exit [1-9]' $@.tmp; then echo "exit status 1" >> $@.tmp; \
+	  else echo "exit status 0" >> $@.tmp; fi
+	mv $@.tmp $@
+
+lock-mismatch: $(patsubst %,build/lock-mismatch/%.log,tt ss_cold)
+	@status=0; for log in $^; do echo "== $$log"; grep -E '^(row|lock )' $$log; \
+	  grep -q '^exit status 0$$' $$log || status=1; done; exit $$status
+
+build/lock-mismatch/%.log: all
+	@mkdir -p $(dir $@)
+	{ signoff sim -j $(SIGNOFF_JOBS) signoff/legtdc.toml lock --corner $* --samples 10 \
+	    --out build/lock-mismatch/$* 2>&1; echo "exit status $$?"; } > $@.tmp
+	mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 .include spice/dl_core.spice
 .include spice/dll.spice
 .include spice/tap_route.spice
+.include build/cells/dfxtp_held.spice
 
 vdd vdd 0 {vdd}
 
@@ -22,49 +23,45 @@ xdll refg rel_a rel_b cap_rstn ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap
 xrefgate refb 0 0 0 vdd vdd refgclk sky130_fd_sc_hd__dlclkp_1
 crstn rstn 0 10f
 
-* capture banks, clocks held low
-xcap1_0 0 tap0 0 0 vdd vdd qcap1_0 sky130_fd_sc_hd__dfxtp_1
-xcap2_0 0 tap0 0 0 vdd vdd qcap2_0 sky130_fd_sc_hd__dfxtp_1
-xcap1_1 0 tap1 0 0 vdd vdd qcap1_1 sky130_fd_sc_hd__dfxtp_1
-xcap2_1 0 tap1 0 0 vdd vdd qcap2_1 sky130_fd_sc_hd__dfxtp_1
-xcap1_2 0 tap2 0 0 vdd vdd qcap1_2 sky130_fd_sc_hd__dfxtp_1
-xcap2_2 0 tap2 0 0 vdd vdd qcap2_2 sky130_fd_sc_hd__dfxtp_1
-xcap1_3 0 tap3 0 0 vdd vdd qcap1_3 sky130_fd_sc_hd__dfxtp_1
-xcap2_3 0 tap3 0 0 vdd vdd qcap2_3 sky130_fd_sc_hd__dfxtp_1
-xcap1_4 0 tap4 0 0 vdd vdd qcap1_4 sky130_fd_sc_hd__dfxtp_1
-xcap2_4 0 tap4 0 0 vdd vdd qcap2_4 sky130_fd_sc_hd__dfxtp_1
-xcap1_5 0 tap5 0 0 vdd vdd qcap1_5 sky130_fd_sc_hd__dfxtp_1
-xcap2_5 0 tap5 0 0 vdd vdd qcap2_5 sky130_fd_sc_hd__dfxtp_1
-xcap1_6 0 tap6 0 0 vdd vdd qcap1_6 sky130_fd_sc_hd__dfxtp_1
-xcap2_6 0 tap6 0 0 vdd vdd qcap2_6 sky130_fd_sc_hd__dfxtp_1
-xcap1_7 0 tap7 0 0 vdd vdd qcap1_7 sky130_fd_sc_hd__dfxtp_1
-xcap2_7 0 tap7 0 0 vdd vdd qcap2_7 sky130_fd_sc_hd__dfxtp_1
-xcap1_8 0 tap8 0 0 vdd vdd qcap1_8 sky130_fd_sc_hd__dfxtp_1
-xcap2_8 0 tap8 0 0 vdd vdd qcap2_8 sky130_fd_sc_hd__dfxtp_1
-xcap1_9 0 tap9 0 0 vdd vdd qcap1_9 sky130_fd_sc_hd__dfxtp_1
-xcap2_9 0 tap9 0 0 vdd vdd qcap2_9 sky130_fd_sc_hd__dfxtp_1
-xcap1_10 0 tap10 0 0 vdd vdd qcap1_10 sky130_fd_sc_hd__dfxtp_1
-xcap2_10 0 tap10 0 0 vdd vdd qcap2_10 sky130_fd_sc_hd__dfxtp_1
-xcap1_11 0 tap11 0 0 vdd vdd qcap1_11 sky130_fd_sc_hd__dfxtp_1
-xcap2_11 0 tap11 0 0 vdd vdd qcap2_11 sky130_fd_sc_hd__dfxtp_1
-xcap1_12 0 tap12 0 0 vdd vdd qcap1_12 sky130_fd_sc_hd__dfxtp_1
-xcap2_12 0 tap12 0 0 vdd vdd qcap2_12 sky130_fd_sc_hd__dfxtp_1
-xcap1_13 0 tap13 0 0 vdd vdd qcap1_13 sky130_fd_sc_hd__dfxtp_1
-xcap2_13 0 tap13 0 0 vdd vdd qcap2_13 sky130_fd_sc_hd__dfxtp_1
-xcap1_14 0 tap14 0 0 vdd vdd qcap1_14 sky130_fd_sc_hd__dfxtp_1
-xcap2_14 0 tap14 0 0 vdd vdd qcap2_14 sky130_fd_sc_hd__dfxtp_1
-xcap1_15 0 tap15 0 0 vdd vdd qcap1_15 sky130_fd_sc_hd__dfxtp_1
-xcap2_15 0 tap15 0 0 vdd vdd qcap2_15 sky130_fd_sc_hd__dfxtp_1
+* capture banks, clocks held low: each flop as its D-side load (build/cells/dfxtp_held.spice,
+* generated from the kit cell), the devices that a tap edge moves while the clock is low
+xcap1_0 tap0 0 0 vdd vdd dfxtp_held
+xcap2_0 tap0 0 0 vdd vdd dfxtp_held
+xcap1_1 tap1 0 0 vdd vdd dfxtp_held
+xcap2_1 tap1 0 0 vdd vdd dfxtp_held
+xcap1_2 tap2 0 0 vdd vdd dfxtp_held
+xcap2_2 tap2 0 0 vdd vdd dfxtp_held
+xcap1_3 tap3 0 0 vdd vdd dfxtp_held
+xcap2_3 tap3 0 0 vdd vdd dfxtp_held
+xcap1_4 tap4 0 0 vdd vdd dfxtp_held
+xcap2_4 tap4 0 0 vdd vdd dfxtp_held
+xcap1_5 tap5 0 0 vdd vdd dfxtp_held
+xcap2_5 tap5 0 0 vdd vdd dfxtp_held
+xcap1_6 tap6 0 0 vdd vdd dfxtp_held
+xcap2_6 tap6 0 0 vdd vdd dfxtp_held
+xcap1_7 tap7 0 0 vdd vdd dfxtp_held
+xcap2_7 tap7 0 0 vdd vdd dfxtp_held
+xcap1_8 tap8 0 0 vdd vdd dfxtp_held
+xcap2_8 tap8 0 0 vdd vdd dfxtp_held
+xcap1_9 tap9 0 0 vdd vdd dfxtp_held
+xcap2_9 tap9 0 0 vdd vdd dfxtp_held
+xcap1_10 tap10 0 0 vdd vdd dfxtp_held
+xcap2_10 tap10 0 0 vdd vdd dfxtp_held
+xcap1_11 tap11 0 0 vdd vdd dfxtp_held
+xcap2_11 tap11 0 0 vdd vdd dfxtp_held
+xcap1_12 tap12 0 0 vdd vdd dfxtp_held
+xcap2_12 tap12 0 0 vdd vdd dfxtp_held
+xcap1_13 tap13 0 0 vdd vdd dfxtp_held
+xcap2_13 tap13 0 0 vdd vdd dfxtp_held
+xcap1_14 tap14 0 0 vdd vdd dfxtp_held
+xcap2_14 tap14 0 0 vdd vdd dfxtp_held
+xcap1_15 tap15 0 0 vdd vdd dfxtp_held
+xcap2_15 tap15 0 0 vdd vdd dfxtp_held
 
-* coarse counter clocks, four flops on each tap0 clock buffer as in coarse, held in reset
-xclk_tap0b_0 ck0b 0 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_1 ck0b 0 0 0 0 vdd vdd qclk_tap0b_1 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_2 ck0b 0 0 0 0 vdd vdd qclk_tap0b_2 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0b_3 ck0b 0 0 0 0 vdd vdd qclk_tap0b_3 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_0 ck0n 0 0 0 0 vdd vdd qclk_tap0n_0 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_1 ck0n 0 0 0 0 vdd vdd qclk_tap0n_1 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_2 ck0n 0 0 0 0 vdd vdd qclk_tap0n_2 sky130_fd_sc_hd__dfrtp_1
-xclk_tap0n_3 ck0n 0 0 0 0 vdd vdd qclk_tap0n_3 sky130_fd_sc_hd__dfrtp_1
+* coarse counter clock pins behind the tap0 followers, which keep them off the taps: four
+* dfrtp_1 CLK pins each, 1.79 fF apiece in the kit's typical Liberty
+cck0b ck0b 0 7.2f
+cck0n ck0n 0 7.2f
 
 * control voltage can be forced through rforce, open while the loop runs free
 .param rforce_ohm=1e12 vforce_v=1

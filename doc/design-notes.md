@@ -305,13 +305,29 @@ and without them the deck ran four times faster. In `top` every device is part o
 there the lever is a shorter lock from reset, which sets the first 570 ns of the 1.11 us.
 
 **The 3 us lock bench.** `lock` runs to 3 us after EN with trtol=1, and at tt that took 30 minutes
-on one core. It runs at four corners and five mismatch samples, about 4.5 CPU hours, which is
-more than the rest of the configuration together. A stand-in with only the D side of the kit
-flop (input inverter, master latch and the off transmission gates, 12 of its 24 transistors, with
-the clock nodes tied to the levels that a low clock gives them) ran the lock deck 1.57 times
-faster at tt, with every line delay within 0.4 ps and the lock point within 0.1 ps of the full
-flops (300 ns from 1.34 V, outside signoff). It is not adopted, since the benches load each block
-with its next stage as the kit draws it.
+on one core with the capture flops and coarse stand-ins as full kit cells. It runs at four corners
+and five mismatch samples, about 4.5 CPU hours, more than the rest of the configuration together.
+Tried on the first 300 ns at tt (signoff sim, one run, 2026-12-23):
+
+| deck | CPU time | time points | phase error at 300 ns |
+|---|---|---|---|
+| full kit flops on the taps, four dfrtp_1 on each tap0 follower | 210 s | 7,358 | 4463.4 ps |
+| the same, 200 ps maximum step | 206 s | 5,684 (2,263 rejected) | |
+| capture flops as their D side (below) | 134 s | 7,345 | 4463.2 ps |
+| and the coarse clock pins as 7.2 fF | 96 s | 7,508 | 4463.0 ps |
+| D side with trtol 7 | 102 s | 6,374 | 4464.6 ps |
+
+Both reductions are kept in `lock` and `loop`, where the banks' clocks are held low. With CLK low
+the master latch of `dfxtp_1` is transparent and the slave shut, so a tap edge moves only the input
+inverter, the master node and inverter, and the feedback and slave switches on them: 12 of the
+cell's 24 devices. `legtdc/held.py` writes that D side from the kit's own netlist at build time
+(same devices and sizes, the still nodes tied to the rails that a low clock gives them), and
+stops if a kept device touches a node it cannot place. The coarse counter's flops hang behind
+tap0's followers since V6, so their clock pins are no tap load; they are the Liberty pin
+capacitance of four `dfrtp_1` on each follower. The whole-length comparison is in the next note.
+Raising the maximum step gives nothing at trtol=1, and trtol 7 is not taken because it moves the
+lock point (above). Changing trtol between a `stop` and `resume` in batch mode ended the run at the
+stop, so a coarse acquisition with an accurate end is not available this way.
 
 **Gap between `lock` and `top` at ff_cold.** In the first cut `lock` (from the slow end) settled
 19 ps from `top` (from the fast end) at ff_cold. Most of it was numerical, because `lock` ran with
