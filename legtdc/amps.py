@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError
+from .waves import WaveError, load_wrdata, run_post
 
 CELL = "cp"
 OPEN_CELL = "cp_open"
@@ -110,14 +110,7 @@ def phase_margin(frequency, gain):
 
 def complex_columns(path, names):
     """Columns of a wrdata file of complex vectors: frequency, then each vector's real and imaginary parts."""
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            data = np.loadtxt(stream, ndmin=2)
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from None
-    except ValueError as error:
-        raise WaveError(f"{path} holds a line that is not numbers: {error}") from None
+    header, data = load_wrdata(path)
     # wr_singlescale with complex vectors writes the scale then real and imaginary columns
     if data.size == 0 or data.shape[1] != 1 + 2 * len(names):
         raise WaveError(f"{path} does not hold {len(names)} complex columns")
@@ -170,18 +163,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m legtdc.amps [open CELL_NETLIST OUT]", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = amplifier_figures(folder)
-    except WaveError as error:
-        print(f"amps: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run_post("amps", amplifier_figures)
 
 
 if __name__ == "__main__":

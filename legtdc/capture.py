@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, crossings, read_table
+from .waves import WaveError, crossings, read_table, run_post
 
 BRANCHES = [f"v(xbank.ck{k})" for k in range(4)]
 QUERIES = [f"v(q{k})" for k in range(16)]
@@ -74,21 +74,14 @@ def capture_figures(early, late):
                 offset_fall_ps=(0.5 * (first["fall"] + second["fall"]) - clock) * 1e12)
 
 
+def figures(folder):
+    early = read_table(os.path.join(folder, "capture_early.txt"), NAMES)
+    late = read_table(os.path.join(folder, "capture_late.txt"), NAMES)
+    return capture_figures(early, late)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        early = read_table(os.path.join(folder, "capture_early.txt"), NAMES)
-        late = read_table(os.path.join(folder, "capture_late.txt"), NAMES)
-        figures = capture_figures(early, late)
-    except WaveError as error:
-        print(f"capture: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run_post("capture", figures)
 
 
 if __name__ == "__main__":

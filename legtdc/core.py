@@ -1,12 +1,11 @@
 """Post script of the drawn core's bench: `python3 -m legtdc.core`."""
 
 import os
-import re
 import sys
 
 import numpy as np
 
-from .waves import WaveError, crossings, next_after, read_table
+from .waves import WaveError, crossings, next_after, read_numbers, read_table, require_positive, run_post
 
 STAGES = 16
 TAPS = [f"v(tap{k})" for k in range(STAGES + 1)]
@@ -16,23 +15,7 @@ LONGEST_STAGE = 2e-9
 
 def read_point(path):
     """Supply and settling time that the deck wrote beside the tap table."""
-    try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from None
-    found = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text))
-    point = {}
-    for name in ("supply", "start"):
-        if name not in found:
-            raise WaveError(f"{path} lacks {name}")
-        try:
-            point[name] = float(found[name])
-        except ValueError:
-            raise WaveError(f"{path}: {name} is not a number: {found[name]}") from None
-        if not point[name] > 0:
-            raise WaveError(f"{path}: {name} must be positive")
-    return point
+    return require_positive(path, read_numbers(path), ("supply", "start"))
 
 
 def stage_delays(time, taps, level, start):
@@ -66,26 +49,21 @@ def spread_pct(rise, fall):
     return 100 * np.max(np.abs(stage - mean)) / mean, stage
 
 
+def figures(folder):
+    point = read_point(os.path.join(folder, "core_point.txt"))
+    table = read_table(os.path.join(folder, "core_taps.txt"), ["time"] + TAPS)
+    taps = [table[name] for name in TAPS]
+    rise, fall = stage_delays(table["time"], taps, point["supply"] / 2, point["start"])
+    spread, stage = spread_pct(rise, fall)
+    return {"stage_mean_ps": stage.mean() * 1e12,
+            "stage_fastest_ps": stage.min() * 1e12,
+            "stage_slowest_ps": stage.max() * 1e12,
+            "stage_skew_ps": (rise - fall).mean() * 1e12,
+            "stage_spread_pct": spread}
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        point = read_point(os.path.join(folder, "core_point.txt"))
-        table = read_table(os.path.join(folder, "core_taps.txt"), ["time"] + TAPS)
-        taps = [table[name] for name in TAPS]
-        rise, fall = stage_delays(table["time"], taps, point["supply"] / 2, point["start"])
-        spread, stage = spread_pct(rise, fall)
-    except WaveError as error:
-        print(f"core: {error}", file=sys.stderr)
-        return 1
-    print(f"stage_mean_ps = {stage.mean() * 1e12:.4g}")
-    print(f"stage_fastest_ps = {stage.min() * 1e12:.4g}")
-    print(f"stage_slowest_ps = {stage.max() * 1e12:.4g}")
-    print(f"stage_skew_ps = {(rise - fall).mean() * 1e12:.4g}")
-    print(f"stage_spread_pct = {spread:.4g}")
-    return 0
+    return run_post("core", figures)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,6 @@ high and the second low), and a still node that a kept device touches must have 
 the generator stops.
 """
 
-import re
 import sys
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"

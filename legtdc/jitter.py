@@ -2,12 +2,11 @@
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
-from .waves import WaveError, read_table
+from .waves import WaveError, read_numbers, read_table, require_positive, run_post
 
 STAGES = 16
 POINT_NAMES = ["stage_rise_ps", "stage_fall_ps", "charge_rise_ua", "charge_fall_ua",
@@ -16,23 +15,8 @@ POINT_NAMES = ["stage_rise_ps", "stage_fall_ps", "charge_rise_ua", "charge_fall_
 
 def read_point(path):
     """The `name = value` lines that the deck wrote about the locked stage."""
-    try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from None
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise WaveError(f"{path}: {name} is not a number: {value}") from None
-    missing = [name for name in POINT_NAMES if name not in found]
-    if missing:
-        raise WaveError(f"{path} lacks {', '.join(missing)}")
-    bad = [name for name in POINT_NAMES if not found[name] > 0]
-    if bad:
-        raise WaveError(f"{path}: {', '.join(bad)} must be positive")
+    found = read_numbers(path)
+    require_positive(path, found, POINT_NAMES)
     return found
 
 
@@ -83,23 +67,17 @@ def line_jitter(point, spectra):
     return stage, math.sqrt(own_power + bias ** 2)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        point = read_point(os.path.join(folder, "jitter_point.txt"))
-        spectra = {name: read_spectrum(os.path.join(folder, f"jitter_{name}.txt"))
-                   for name in ("rise", "fall", "rise_own", "fall_own")}
-        stage, last = line_jitter(point, spectra)
-    except WaveError as error:
-        print(f"jitter: {error}", file=sys.stderr)
-        return 1
+def figures(folder):
+    point = read_point(os.path.join(folder, "jitter_point.txt"))
+    spectra = {name: read_spectrum(os.path.join(folder, f"jitter_{name}.txt"))
+               for name in ("rise", "fall", "rise_own", "fall_own")}
+    stage, last = line_jitter(point, spectra)
     print("estimate from .noise at a mid-edge operating point, not a periodic noise analysis")
-    print(f"stage_jitter_ps = {stage * 1e12:.4g}")
-    print(f"last_tap_jitter_ps = {last * 1e12:.4g}")
-    return 0
+    return {"stage_jitter_ps": stage * 1e12, "last_tap_jitter_ps": last * 1e12}
+
+
+def main():
+    return run_post("jitter", figures)
 
 
 if __name__ == "__main__":

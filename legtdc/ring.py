@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, crossings, read_table
+from .waves import WaveError, crossings, read_table, run_post
 
 REF_PERIOD = 10e-9
 LOCK_WAIT_CYCLES = 100
@@ -122,20 +122,12 @@ def ring_figures(columns):
                 cal_time_us=calibration_time(slowest) * 1e6, off_current_na=off * 1e9)
 
 
+NAMES = ["time", "v(vdd)", "v(en)", "v(dither)", "v(trim)", "v(out)", "i(vring)"]
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    names = ["time", "v(vdd)", "v(en)", "v(dither)", "v(trim)", "v(out)", "i(vring)"]
-    try:
-        figures = ring_figures(read_table(os.path.join(folder, "ring_waves.txt"), names))
-    except WaveError as error:
-        print(f"ring: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run_post("ring", lambda folder: ring_figures(
+        read_table(os.path.join(folder, "ring_waves.txt"), NAMES)))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,8 @@
-"""Reading ngspice tables and finding threshold crossings."""
+"""Reading ngspice tables and finding threshold crossings, and the frame of every post script."""
+
+import os
+import re
+import sys
 
 import numpy as np
 
@@ -7,11 +11,8 @@ class WaveError(ValueError):
     """A table or waveform that cannot be measured."""
 
 
-def read_table(path, names):
-    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by name.
-
-    The header line names the columns; every name asked for must be there.
-    """
+def load_wrdata(path):
+    """Header words and the number block of a `wrdata` file."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -20,6 +21,61 @@ def read_table(path, names):
         raise WaveError(f"cannot read {path}: {error}") from None
     except ValueError as error:
         raise WaveError(f"{path} holds a line that is not numbers: {error}") from None
+    return header, data
+
+
+def read_numbers(path):
+    """Every `name = value` line of a file that a deck wrote, as numbers."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from None
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise WaveError(f"{path}: {name} is not a number: {value}") from None
+    return found
+
+
+def require_positive(path, found, names):
+    """The named values of read_numbers, each present and above zero."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveError(f"{path} lacks {', '.join(missing)}")
+    bad = [name for name in names if not found[name] > 0]
+    if bad:
+        raise WaveError(f"{path}: {', '.join(bad)} must be positive")
+    return {name: found[name] for name in names}
+
+
+def run_post(tool, figures):
+    """Frame of a post script: figures(folder) in $SIGNOFF_DIR, printed as `name = value`.
+
+    A missing folder or a table that cannot be measured prints why and exits non-zero.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except WaveError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+def read_table(path, names):
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by name.
+
+    The header line names the columns; every name asked for must be there.
+    """
+    header, data = load_wrdata(path)
     if not header or data.size == 0:
         raise WaveError(f"{path} is empty")
     if data.shape[1] != len(header):
