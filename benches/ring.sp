@@ -1,20 +1,18 @@
 * Calibration ring oscillator from enable, in each dither and trim state
 
-.include spice/dl_core.spice
+.include build/cells/dl_bias.spice
 
 vdd vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
 
-* NBIAS comes from the line core as in the macro, with the line input held low and VCTRL near
-* its locked value at tt
+* NBIAS comes from the line's bias cell, as in the macro, with VCTRL near its locked value at
+* tt. The bias leaf is drawn device for device (its halves are m=2 in the schematic), and the
+* ring needs only this DC node, so the line's 200 devices stay out of the bench.
 vbias bias_supply 0 {vdd}
 ibias bias_supply ibias 10u
-vin in_source 0 0
-rin in_source in 50
-vctrl vctrl_source 0 1.35
+vctrl vctrl_source 0 0.85
 rctrl vctrl_source vctrl 50
-xcore in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap0b tap0n tap16b tap16n ck0b ck0n vctrl ibias nbias vdd 0 dl_core
+xbias ibias vctrl vn vp nbias vdd 0 dl_bias
 
 * EN runs the ring four times; DITHER and TRIM change only while it is off. Each window holds
 * five periods of a ring four times slower than normal, so a starved ring still gets a frequency.

@@ -11,7 +11,7 @@ C {opin.sym} -400 160 0 0 {name=p4 lab=VP}
 C {opin.sym} -400 200 0 0 {name=p5 lab=NBIAS}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {reference diode, 10 uA} -60 50 0 0 0.2 0.2 {}
+T {reference diode, 10 uA; two interleaved halves as drawn} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=NBIAS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
 T {gate feed, no DC current} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=1 W=1.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=1 W=0.68 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=NBIAS}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-T {floor current, sets the slow end} 740 50 0 0 0.2 0.2 {}
+T {floor current, sets the slow end; two halves as drawn} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
 T {control, long L for a gentle K} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 L=0.35 W=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=VP}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=VP}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VDD}
-T {p diode} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {p diode, two halves as drawn} 1540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 L=0.35 W=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=VN}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VP}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VDD}
-T {copies the sum to the n side} 1940 50 0 0 0.2 0.2 {}
+T {copies the sum to the n side; two halves as drawn} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
