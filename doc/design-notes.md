@@ -64,6 +64,31 @@ On the extracted core, `core` gives the mean stage rise minus fall at lock as -8
 -22.2 ps (ss_hot), +28.7 ps (ss_cold) and -4.0 ps (ff_cold), against the plan's 20 ps. The
 odd taps move by half that, 0.05 LSB, and calibration removes it.
 
+## Supply current
+
+**Over the current budget (open).** `top` at tt gives 318.5 uA for the transistors alone (run of
+every bench with the drawn core, 2026-12-23), against 192.7 uA in the first cut and the plan's
+280 uA for everything including `tdc_digital`. A throw-away deck (not in the repository: the
+`line` bench's circuit at tt with VCTRL forced to 0.85 V, each block on its own supply, the core
+as its schematic) and an operating point of one pump split it as follows:
+
+| part | measured (uA) | plan (uA) |
+|---|---|---|
+| 18 starved stages (replica, 16, dummy) | 79 | 55 with the bias and dummies |
+| bias (two mirror branches, about 14 uA each) | 29 | |
+| tap buffers, inverters, dummies and followers | 18 | |
+| capture flops' D side on 17 taps (34 flops) | 33 | 60 with the routes |
+| one pump, idle (reference, tail, second stage, steered unit) | 31 | 30 for both pumps, both PFDs and en_sync |
+
+The stages move about 24 fF each at 100 MHz and 1.8 V: 7 fF of route estimate, two flop inputs,
+the buffer and inverter, the next stage's gates and their own drains. They grew when the fast end
+had to hold 4.0 ns at ss_cold with the route on (above), and the bias branches carry one 7.5th of
+the starving current. Each pump keeps about 25 uA of static current in its reference and its
+two-stage amplifier (second stage sunk by four units), which the phase margin of `amps` was
+sized on. The levers, none taken yet: a larger starver-to-diode ratio (halves the bias), fewer
+units in the pump amplifier's second stage with `amps` rerun, and a shorter tap route once the
+capture banks are placed.
+
 ## Layout
 
 **Gate and via rows at a guard-ring corner.** With contacts on two sides of a generated guard
@@ -81,6 +106,14 @@ so no two drops share a column where their spans meet.
 
 **Floor device width snapped.** The device generator drew the 0.675 um floor halves as 0.68 um, so
 the schematic's floor device is now 1.36 um wide, two halves of 0.68 um.
+
+**Drawn bias diode is not the schematic's (open).** The NBIAS diode (2/1 um in the schematic) is
+drawn as two interleaved halves of 1/1 um, which LVS merges, but the kit's narrow-width terms
+give two 1 um devices another current than one 2 um device. `ring` at tt gives 115.7 MHz with the
+extracted core and 108.9 MHz with its schematic (both `signoff sim`, 2026-12-23), and every
+NBIAS mirror (pumps, ring) moves with it. The benches simulate the extracted core, so their
+figures hold for the drawing; the schematic should draw the diode as its two halves, and the
+mirror units should share the diode's unit width.
 
 ## Phase detector and pump
 
