@@ -107,13 +107,14 @@ so no two drops share a column where their spans meet.
 **Floor device width snapped.** The device generator drew the 0.675 um floor halves as 0.68 um, so
 the schematic's floor device is now 1.36 um wide, two halves of 0.68 um.
 
-**Drawn bias diode is not the schematic's (open).** The NBIAS diode (2/1 um in the schematic) is
+**Drawn bias halves were not the schematic's.** The NBIAS diode (2/1 um in the schematic) was
 drawn as two interleaved halves of 1/1 um, which LVS merges, but the kit's narrow-width terms
-give two 1 um devices another current than one 2 um device. `ring` at tt gives 115.7 MHz with the
+give two 1 um devices another current than one 2 um device. `ring` at tt gave 115.7 MHz with the
 extracted core and 108.9 MHz with its schematic (both `signoff sim`, 2026-12-23), and every
-NBIAS mirror (pumps, ring) moves with it. The benches simulate the extracted core, so their
-figures hold for the drawing; the schematic should draw the diode as its two halves, and the
-mirror units should share the diode's unit width.
+NBIAS mirror (pumps, ring) moved with it. The schematic now draws the diode, the floor device and
+the two p devices as m=2 halves, as laid out; LVS still matches, and `ring` at tt with the bias
+cell alone gives 116.0 MHz. The benches simulated the extracted core throughout, so their
+figures were those of the drawing.
 
 ## Phase detector and pump
 
