@@ -358,7 +358,10 @@ cell's 24 devices. `legtdc/held.py` writes that D side from the kit's own netlis
 (same devices and sizes, the still nodes tied to the rails that a low clock gives them), and
 stops if a kept device touches a node it cannot place. The coarse counter's flops hang behind
 tap0's followers since V6, so their clock pins are no tap load; they are the Liberty pin
-capacitance of four `dfrtp_1` on each follower. The whole-length comparison is in the next note.
+capacitance of four `dfrtp_1` on each follower. Over the whole 3 us at tt (`signoff sim`, one run
+each, 2026-12-23), the full cells gave a phase error of -10.19 ps (mean of the last periods -9.50
+ps) and the reduced deck -11.08 ps (-9.93 ps), both locked 277.5 ns after EN at VCTRL = 0.8561 V;
+the reduced deck took 15.4 minutes beside five other runs, the full one 43 minutes beside twelve.
 Raising the maximum step gives nothing at trtol=1, and trtol 7 is not taken because it moves the
 lock point (above). Changing trtol between a `stop` and `resume` in batch mode ended the run at the
 stop, so a coarse acquisition with an accurate end is not available this way.
