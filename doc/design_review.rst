@@ -30,8 +30,8 @@ covers the finding; where that part is not built yet, the case stands in ``signo
      - Two PFDs and two 5 uA pumps, one on tap 16 rising against tap0 falling and one on tap 16
        falling against tap0 rising, so the sum nulls d_r + d_f - T. Reset pulse at most 250 ps,
        up/down mismatch under 3%, static error budget 50 ps.
-     - ``top`` and ``lock`` at every corner (lock_phase_error, false_lock), lock_mismatch at tt.
-       The sf and fs crossings are not run yet.
+     - ``top`` and ``lock`` at every corner (lock_phase_error, false_lock), lock_mismatch at tt;
+       ``make crossings`` runs ``lock`` and ``top`` at sf and fs.
    * - R3
      - With a running line longer than one period, the edge launched before release reaches
        tap 16 first; from a 12 ns slow end the loop asks for more delay and sticks at the rail.
@@ -45,8 +45,8 @@ covers the finding; where that part is not built yet, the case stands in ``signo
      - serious
      - ``count_f`` is a register that copies ``count_r`` on tap0 falling edges, so the lag of
        one in the high half holds by construction.
-     - ``top``: each interval at two start phases that cross every quadrant boundary. The
-       crossing with EN released in the other half of REF is not run yet.
+     - ``top``: each interval at two start phases that cross every quadrant boundary;
+       ``make crossings`` runs ``top`` with EN released in the high half of REF.
    * - R5
      - The reference-clocked logic needs about 37 registers, near 94 uA at 100 MHz, against
        15 uA booked.
