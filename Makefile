@@ -71,10 +71,14 @@ build/rtl/tdc_readout_cosim.vvp: rtl/tdc_readout.sv rtl/tdc_readout_cosim.sv
 test: all
 	$(PYTHON) -m pytest -q legtdc/tests
 
-# every configuration in signoff/, each to the end; the first failing verdict fails the target
+# every configuration in signoff/, side by side and each to the end (their logs are printed in
+# turn); a failing verdict of any of them fails the target
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	for entry in $$pids; do pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; cat build/logs/signoff-$$name.log; done; \
 	echo "pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
 check: build/setup.stamp test signoff
