@@ -186,13 +186,15 @@ at tt, -2.4% at ss_cold, -2.5% at ss_hot and -1.8% at ff_cold over VCTRL from 0.
 below VDD. Above that the source runs out of headroom at 1.62 V: -14% at ss_cold and -25% at
 ss_hot at 1.45 V, where the first cut gave -12.3% and -17.2%.
 
-**Loop falls to 1.5 periods from the slow end (open).** With the new pump, `lock` at tt and at
+**Loop falls to 1.5 periods from the slow end.** With the new pump, `lock` at tt and at
 ss_cold ended at VCTRL 0.13 V with the line at 15.6 ns, read as +688 and +786 ps. The line's slow
 end is over 1.5 periods at those corners once the tap routes are on, so from the slow end each
 detector compares an edge with the one after its partner. The first cut's pump hid this: below
 about 0.5 V its amplifier died, the dummy node fell to ground, and the charge it shared gave
 +2.3 fC of up charge each cycle at 0.13 V, which pulled VCTRL out before the loop could settle
 there. The slow end of the line has to come under 15 ns at every corner (the plan says 13.5 ns).
+Fixed with the low-Vt line (Delay line, above): its slow end is 8.6 to 11.0 ns on the extracted
+core, a goal holds it at 13.5 ns, and `lock` from the slow end locks at every corner.
 
 **Jitter estimate over its stretch target (open).** `jitter` at tt estimated 19.0 ps rms, most of
 it broadband noise of dl_bias's VN and VP nodes, which carried about 3 fF. 128 fF of MIM
@@ -217,12 +219,36 @@ while `lock` and `loop` ran with 7, which accounts for most of the 19 ps between
 at ff_cold in the first cut. Every loop deck now sets trtol=1, which costs about 1.15 times the
 CPU time.
 
-**Static phase error over the limit at tt (open).** With each PFD input buffer driving one
+**Static phase error over the limit at tt.** With each PFD input buffer driving one
 follower, `top` at tt settles at +67.6 ps (mean of the last 20 periods), `lock` started at the
 fast end at +64.2 ps and the free run of `loop` at +64.0 ps, against the 60 ps limit. `loop` gives
 a reset pulse of 258 to 268 ps (low time of either PFD's reset at half supply) against the 150 to
-250 ps budget, a pump mismatch of -5.0% and beta = 0.100 with K = -4.26 ns/V. The error has not
-been broken down into its terms yet.
+250 ps budget, a pump mismatch of -5.0% and beta = 0.100 with K = -4.26 ns/V. The error was not
+broken down into its terms. After the low-Vt line moved the lock point from 1.34 V to about
+0.86 V, where the pump's switches and amplifier have headroom, `top` at tt settles at -10.0 ps
+and `lock` at -11.1 ps (runs of 2026-12-23 with the drawn core).
+
+**Lock under mismatch (open).** `make lock-mismatch` (lock with 10 samples at tt and at ss_cold,
+2026-12-23) gave at tt -42.0 to +17.5 ps for nine samples (sigma 18.5 ps about their mean) and
++10051 ps for sample 8; at ss_cold +7.96 to +35.9 ps and -9.8 ps for eight samples (sigma 16.0 ps),
++10127 ps for sample 8, and +106 ps for sample 9, which holds VCTRL at 0.872 V from 0.5 us on.
+Sample 7 at ss_cold sat near 0.42 V from 0.5 to 2.0 us before it locked at 2.5 us. In sample 8 (the
+same draws at both corners) the first edges crossed the line in 16.7 to 18.3 ns at VCTRL near 0,
+narrowing each low pulse by about 1 ns, and the loop settled at VCTRL 0.67 V (tt) with tap 16 two
+rising edges behind tap0 after 3 us, which the empty-line count reads as a lock at 1.5 periods
+(no pulse was seen to vanish in the line, which would be the other reading). Ten samples of `line` at tt gave slow
+ends of 8.4 to 10.8 ns (one sample's search lost a measure), so a 17 ns line is far outside what
+the line's own mismatch gives there; the device that does it has not been found. The next step is
+`line` with the draws of `lock`'s sample 8 (the same netlist order), and then the bias diodes, which
+run near weak inversion at the slow end. The locked row (5 samples at tt) passes in CI; this run
+stays in `signoff/pending` until it is understood.
+
+**Pump amplifier at ff, 125 C and 1.62 V (open).** In `make crossings`, `amps` at ff_hot_low gave
+77 to 79 deg at VCTRL of 0.4 and 0.6 of the supply and in the pulse state at 0.8, but the idle
+pump at VCTRL = 1.30 V (0.8 of 1.62 V, 0.32 V from the rail, outside the pump's 0.35 V range)
+shows 29.6 dB of loop gain at -180 deg at the lowest frequency, so the bench gives no figure.
+The loop locks at 0.88 V there. The bench's top point should stay inside the pump's range at
+every supply, or the amplifier must hold to the rail.
 
 **REF loaded differently in each bench.** `lock` and `loop` hung four flop clock pins on REFB and
 `top` none. REF's next stage is the kit clock gate in front of tdc_digital, so all three benches
