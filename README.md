@@ -28,38 +28,102 @@ ring oscillator drives a code-density calibration at start-up.
 
 ## Results
 
-All figures below are from the schematic (xschem netlists with junction areas and estimated wire
-loads, kit cells as the kit's transistor netlists), from one whole `signoff run` of this tree
-(the CI run of 2026-12-22). Nothing is drawn or extracted yet, and the model is not built, so no
-figure comes from a layout or the model. Codes are before calibration; calibration is not built.
+The figures below come from one `.ci/run` on a clean clone of commit ec048e5 (2026-12-23, 8
+cores). The delay-line core is drawn and extracted in every bench that holds the line (`top`,
+`lock`, `loop`, `amps`, `core`); the other blocks are schematics, `ring` takes NBIAS from the bias
+leaf and `jitter` runs on the leaf cells. Codes are before calibration, and the model is not built.
+That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF FAIL for `legtdc`: amplifier_stability
+gave 27.0 deg at ss_cold, and the three goals on the line errored because `signoff run` does not
+run a bench that only goals use. Both are now in `signoff/pending`, which makes the next run OPEN
+at best, and no run of the present commit has been made.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | bench |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| conversion error, 4 intervals x 2 phases (LSB) | -0.52 to 0.48 | -0.32 to 0.68 | -0.52 to 0.68 | -0.76 to 0.48 |
+| static phase error from reset (ps) | -10 | 35.5 | 43.7 | -30.4 |
+| lock time from EN (ns) | 306 | 526 | 257 | 216 |
+| phase error from the slow end, reset off (ps) | -11.1 | 38.8 | 34.7 | -33.2 |
+| loop gain per cycle beta | 0.267 | 0.122 | 0.301 | 0.436 |
+| loop phase margin (deg) | 82.3 | 86.5 | 81.3 | 77.4 |
+| PFD reset pulse, narrowest (ps) | 280 | 425 | 461 | 201 |
+| PFD reset pulse, widest (ps) | 288 | 429 | 469 | 204 |
+| pump up/down mismatch, 0.35 V from either rail (%) | -2.33 | -2.63 | -2.5 | -1.79 |
+| pump amplifier phase margin, worst (deg) | 91.9 | 94.6 | 27 | 86.8 |
+| transistor supply current (uA) | 318 | 291 | 283 | 363 |
+| ring start-up, worst state (ns) | 11 | 12.7 | 4.17 | 9.65 |
+| ring base frequency (MHz) | 116 | 104 | 108 | 127 |
+| calibration time (us) | 143 | 159 | 154 | 131 |
+| last-tap jitter estimate (ps rms) | 12.7 | 10.8 | 13.2 | 13.2 |
+| drawn core stage spread (%) | 0.572 | 0.591 | 0.285 | 1.03 |
+| drawn core stage rise minus fall (ps) | -8.36 | -22.2 | 28.7 | -3.97 |
+
+The line's own figures, from `signoff sim` outside CI (`line`, extracted core): fast end 2.28,
+3.54, 2.79 and 1.52 ns, slow end 9.34, 8.60, 8.83 and 10.99 ns, gain 12.7, 6.6, 13.3 and 18.5
+ns/V at tt, ss_hot, ss_cold and ff_cold. The capture bank's sampling offsets (`capture`,
+schematic) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at ff_hot_low; the other
+corners were run before this session's changes and are in the design notes.
+
+The transistor current is over the 280 uA budget before the logic's share is added (see the
+design notes). The drawn core is 2463.6 um2, DRC clean and LVS matched (199 devices).
+
+### Run time
+
+`.ci/run` took 56 minutes of wall time, and its simulations 405 CPU minutes, against the 45
+minutes this stage is held to. Each bench's longest run per corner, in minutes, with eight runs
+side by side:
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| top | 28.2 | 23.1 | 26.5 | 36.7 |
+| lock (tt: 1 + 5 samples) | 27.0 | 22.6 | 24.8 | 34.8 |
+| loop | 10.7 | 7.3 | 7.5 | 8.5 |
+| ring (11 runs each) | 0.2 | 0.2 | 0.2 | 0.2 |
+| jitter, amps | 0.3 | 0.3 | 0.3 | 0.3 |
+| core (`dl_core`) | 3.0 | | | |
+
+The planted faults add 4 loop runs and 44 ring runs. `python3 -m legtdc.runtimes FOLDER` prints
+this table from a run folder.
+
+### Crossings
+
+`make crossings` (2026-12-23, outside CI, same tree as the CI run but for the ring bench's bias
+source) gave:
+
+| figure | sf | fs | ff_hot_low | passives_low | passives_high | top_en_high |
 |---|---|---|---|---|---|---|
-| conversion error, 4 intervals x 2 phases (LSB) | -0.76 to 0.48 | -0.52 to 0.96 | -0.52 to 0.96 | -0.76 to 0.24 | +-2 | `top` |
-| static phase error from reset (ps) | 1.4 | 3.9 | 11.8 | -0.1 | +-60 | `top` |
-| lock time from EN (ns) | 316 | 466 | 416 | 236 | 3000 | `top` |
-| phase error from the slow end, reset off (ps) | 1.6 | -3.2 | 13.8 | 18.9 | +-60 | `lock` |
-| the same, 5 mismatch samples (ps) | -39.5 to 44.4 | | | | +-60 | `lock` |
-| loop gain per cycle beta | 0.190 | 0.103 | 0.127 | 0.337 | 0.1 to 0.6 (plan) | `loop` |
-| phase margin (deg) | 84.5 | 87.0 | 86.4 | 80.3 | at least 60 | `loop` |
-| transistor supply current, locked, one conversion per us (uA) | 192.7 | 173.1 | 161.8 | 228.1 | | `top` |
-| supply current with the logic's estimate (uA) | not a number yet | | | | 280 at tt | `top` |
-| model code minus transistor code (LSB) | -1 to 1 | -1 to 1 | -1 to 1 | -1 to 1 | +-1 | `top` |
-| ring start-up, worst state (ns) | 11.5 | 12.9 | 4.4 | 10.2 | 100 | `ring` |
-| ring frequency over states and 10 samples (MHz) | 95.7 to 122.2 | 91.6 to 111.5 | 84.0 to 107.0 | 99.6 to 133.4 | 80 to 160 (plan) | `ring` |
-| calibration time, 10 samples, worst (us) | 172.8 | 180.4 | 196.7 | 166.1 | 250 | `ring` |
-| last-tap jitter, estimate from .noise (ps rms) | 16.1 | 14.5 | 14.2 | 16.8 | 10 (stretch) | `jitter` |
+| top phase error (ps) | -8.8195 | 8.5399 | -23.001 | -7.337 | -9.9717 | -10.264 |
+| conversion error (LSB) | -1.04 to 0.68 | -0.52 to 0.48 | -0.52001 to 0.68 | -0.52 to 0.48 | -0.52 to 0.48 | -0.52 to 0.47999 |
+| top lock time (ns) | 336.39 | 286.4 | 386.37 | 276.39 | 336.39 | 313.39 |
+| transistor current (uA) | 315.65 | 329.11 | 333.43 | 318.41 | 318.44 | 318.38 |
+| lock from slow end (ps) | -17.69 | 5.29 | -22.41 | -11.11 | -11 |  |
+| loop phase margin (deg) | 82.76 | 82.1 | 84.51 | 81.37 | 83.03 |  |
+| beta | 0.2521 | 0.275 | 0.1915 | 0.3 | 0.2428 |  |
+| PFD reset, widest (ps) | 327.9 | 257.5 | 278.6 | 288 | 288.2 |  |
+| pump up/down mismatch (%) | -2.4 | -2.31 | -2.14 | -2.33 | -2.33 |  |
+| pump amplifier margin (deg) | 92.63 | 89.04 | no value | 82.48 | 95.23 |  |
+| ring start (ns) | 11.41 | 10.64 | 11.31 | 11.3 | 10.64 |  |
+| ring base (MHz) | 112.8 | 118.4 | 112.4 | 115.4 | 116 |  |
+| cal time (us) | 146.9 | 140 | 147.4 | 143.6 | 142.8 |  |
+| line fast end (ns) | 2.4529 | 2.2493 | 2.9051 | 2.2836 | 2.2837 |  |
+| line slow end (ns) | 11.215 | 8.6058 | 9.9885 | 9.3341 | 9.3363 |  |
+| K (ns/V) | 12.63 | 12.732 | 8.9488 | 12.728 | 12.739 |  |
+| bank offset rise (ps) | -47.09 | -122.2 | -76.82 | -84.14 | -84.14 |  |
+| bank offset fall (ps) | -250.2 | -155.4 | -167.7 | -202.3 | -202.3 |  |
+| stage spread (%) | 0.21 | 0.721 | 1.208 | 0.6208 | 0.5237 |  |
+| stage rise-fall (ps) | 45.19 | -48.85 | -79.43 | -8.378 | -8.351 |  |
 
-The model error compares each transistor code with the tap edges that the same run's line puts
-between the two banks' sampling instants; the Python model of the specification is not written
-yet. The supply row adds the flow's typical current estimate for `tdc_digital` to the transistor
-figure, and the flow is not built, so that row is open. `top` simulates 1.05 us (lock from reset,
-eight conversions, ten idle periods); at tt it took 24 minutes of one core on its own, and about
-35 minutes with the other benches running beside it. The slowest corner (ff_cold) took about
-45 minutes. The whole run took 100 minutes on 8 cores, 35 of them for the planted faults.
+Every locked row held at the crossings except amplifier_stability at ff_hot_low, where `amps` gave
+no figure (positive feedback at VCTRL 1.30 V, outside the pump's range at 1.62 V). The passives
+crossings move the MIM and resistors but not the 7 fF route estimate.
 
-The lock transient and the per-stage delays of the tt run of `top` are in `doc/top_lock.png` and
-`doc/top_stages.png`, drawn by `python3 -m legtdc.plots RUN_FOLDER doc` from that run's folder.
+### Lock under mismatch
+
+`make lock-mismatch` (lock, 10 samples at tt and ss_cold, 2026-12-23):
+
+| corner | nominal (ps) | samples within 60 ps | sigma of those (ps) | failures |
+|---|---|---|---|---|
+| tt | -11.1 | 9 of 10, -42.0 to +17.5 | 18.5 | sample 8 at 1.5 periods (+10051 ps) |
+| ss_cold | +34.7 | 8 of 10, -9.8 to +35.9 | 16.0 | sample 8 at 1.5 periods, sample 9 at +106 ps |
 
 Only `SIGNOFF PASS` is signed off. Rows not met yet, and every part of the specification not built
 yet, are listed with their reasons in `signoff/pending`, which CI prints.
@@ -67,8 +131,10 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 ## Set-up
 
 The project needs `signoff` (the sign-off command installed on the design machines), ngspice 45
-with XSPICE and the Icarus `d_cosim` plug-in, xschem, Icarus Verilog, GNU make, the sky130A kit
-under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest.
+with XSPICE and the Icarus `d_cosim` plug-in, xschem, Magic, Icarus Verilog, GNU make and the
+sky130A kit under `PDK_ROOT`. `make setup` installs what the project imports itself (make, patch
+and rsync from Debian, numpy, scipy, pytest and matplotlib from PyPI) and checks that the tools
+are on the path; `make` and `make check` run it first.
 
 Run the whole-circuit bench at the typical corner:
 
@@ -78,8 +144,12 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list.
+The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Two runs stay outside CI because they take about an hour of all eight cores each:
+`make -j6 crossings` and `make -j2 lock-mismatch SIGNOFF_JOBS=3`. Each writes its logs under
+`build/`.
 
 ## Layout of the project
 
@@ -87,9 +157,11 @@ means that everything that failed is on the pending list.
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | SPICE levels above the leaves |
+| `layout/` | Magic script of the drawn delay-line core, and the script that draws its picture |
 | `rtl/` | SystemVerilog |
 | `benches/` | ngspice decks |
-| `legtdc/` | Python measurements and post scripts, with `tests/` |
+| `legtdc/` | Python measurements, post scripts and generators, with `tests/` |
 | `tests/` | RTL testbench, planted faults, test inputs |
-| `signoff/` | configuration, the locked limits, `pending` |
-| `doc/` | design review, design notes |
+| `signoff/` | configurations, the locked limits, `pending` |
+| `crossings/` | the configurations of `make crossings` |
+| `doc/` | design review, design notes, plots |
