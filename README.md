@@ -57,7 +57,8 @@ at best, and no run of the present commit has been made.
 | drawn core stage spread (%) | 0.572 | 0.591 | 0.285 | 1.03 |
 | drawn core stage rise minus fall (ps) | -8.36 | -22.2 | 28.7 | -3.97 |
 
-The line's own figures, from `signoff sim` outside CI (`line`, extracted core): fast end 2.28,
+The line's own figures, from `signoff sim` outside CI (`line`, extracted core; tt rerun on
+2026-12-23, the other corners from the run recorded in the design notes): fast end 2.28,
 3.54, 2.79 and 1.52 ns, slow end 9.34, 8.60, 8.83 and 10.99 ns, gain 12.7, 6.6, 13.3 and 18.5
 ns/V at tt, ss_hot, ss_cold and ff_cold. The capture bank's sampling offsets (`capture`,
 schematic) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at ff_hot_low; the other
@@ -86,8 +87,9 @@ this table from a run folder.
 
 ### Crossings
 
-`make crossings` (2026-12-23, outside CI, same tree as the CI run but for the ring bench's bias
-source) gave:
+`make crossings` (2026-12-23, outside CI, commit e56e27d: before the bias halves went into the
+schematic and the ring bench took NBIAS from the bias cell; extracted core where the line is in
+the bench, schematic elsewhere) gave:
 
 | figure | sf | fs | ff_hot_low | passives_low | passives_high | top_en_high |
 |---|---|---|---|---|---|---|

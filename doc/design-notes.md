@@ -250,6 +250,13 @@ shows 29.6 dB of loop gain at -180 deg at the lowest frequency, so the bench giv
 The loop locks at 0.88 V there. The bench's top point should stay inside the pump's range at
 every supply, or the amplifier must hold to the rail.
 
+**CI over 45 minutes (open).** The CI run of 2026-12-23 took 56 minutes on 8 cores and 405 CPU
+minutes of simulation. With eight runs side by side each run took 1.5 to 1.8 times its time alone
+(`lock` at tt 27 minutes against 15.4). Two levers are prepared but not run or committed. One
+loads each tap with one D-side cell whose devices are at m=2 for the two flops, instead of two
+cells, which removes 192 of the lock deck's devices. The other starts `loop` at VCTRL 0.87 V with
+the capacitor reset off and runs it 0.4 us instead of 0.8 us.
+
 **REF loaded differently in each bench.** `lock` and `loop` hung four flop clock pins on REFB and
 `top` none. REF's next stage is the kit clock gate in front of tdc_digital, so all three benches
 now load REFB with one dlclkp_1.
