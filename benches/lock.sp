@@ -24,39 +24,24 @@ xrefgate refb 0 0 0 vdd vdd refgclk sky130_fd_sc_hd__dlclkp_1
 crstn rstn 0 10f
 
 * capture banks, clocks held low: each flop as its D-side load (build/cells/dfxtp_held.spice,
-* generated from the kit cell), the devices that a tap edge moves while the clock is low
-xcap1_0 tap0 0 0 vdd vdd dfxtp_held
-xcap2_0 tap0 0 0 vdd vdd dfxtp_held
-xcap1_1 tap1 0 0 vdd vdd dfxtp_held
-xcap2_1 tap1 0 0 vdd vdd dfxtp_held
-xcap1_2 tap2 0 0 vdd vdd dfxtp_held
-xcap2_2 tap2 0 0 vdd vdd dfxtp_held
-xcap1_3 tap3 0 0 vdd vdd dfxtp_held
-xcap2_3 tap3 0 0 vdd vdd dfxtp_held
-xcap1_4 tap4 0 0 vdd vdd dfxtp_held
-xcap2_4 tap4 0 0 vdd vdd dfxtp_held
-xcap1_5 tap5 0 0 vdd vdd dfxtp_held
-xcap2_5 tap5 0 0 vdd vdd dfxtp_held
-xcap1_6 tap6 0 0 vdd vdd dfxtp_held
-xcap2_6 tap6 0 0 vdd vdd dfxtp_held
-xcap1_7 tap7 0 0 vdd vdd dfxtp_held
-xcap2_7 tap7 0 0 vdd vdd dfxtp_held
-xcap1_8 tap8 0 0 vdd vdd dfxtp_held
-xcap2_8 tap8 0 0 vdd vdd dfxtp_held
-xcap1_9 tap9 0 0 vdd vdd dfxtp_held
-xcap2_9 tap9 0 0 vdd vdd dfxtp_held
-xcap1_10 tap10 0 0 vdd vdd dfxtp_held
-xcap2_10 tap10 0 0 vdd vdd dfxtp_held
-xcap1_11 tap11 0 0 vdd vdd dfxtp_held
-xcap2_11 tap11 0 0 vdd vdd dfxtp_held
-xcap1_12 tap12 0 0 vdd vdd dfxtp_held
-xcap2_12 tap12 0 0 vdd vdd dfxtp_held
-xcap1_13 tap13 0 0 vdd vdd dfxtp_held
-xcap2_13 tap13 0 0 vdd vdd dfxtp_held
-xcap1_14 tap14 0 0 vdd vdd dfxtp_held
-xcap2_14 tap14 0 0 vdd vdd dfxtp_held
-xcap1_15 tap15 0 0 vdd vdd dfxtp_held
-xcap2_15 tap15 0 0 vdd vdd dfxtp_held
+* generated from the kit cell), the devices that a tap edge moves while the clock is low; the
+* two banks' flops on a tap as one doubled instance
+xcap_0 tap0 0 0 vdd vdd dfxtp_held_pair
+xcap_1 tap1 0 0 vdd vdd dfxtp_held_pair
+xcap_2 tap2 0 0 vdd vdd dfxtp_held_pair
+xcap_3 tap3 0 0 vdd vdd dfxtp_held_pair
+xcap_4 tap4 0 0 vdd vdd dfxtp_held_pair
+xcap_5 tap5 0 0 vdd vdd dfxtp_held_pair
+xcap_6 tap6 0 0 vdd vdd dfxtp_held_pair
+xcap_7 tap7 0 0 vdd vdd dfxtp_held_pair
+xcap_8 tap8 0 0 vdd vdd dfxtp_held_pair
+xcap_9 tap9 0 0 vdd vdd dfxtp_held_pair
+xcap_10 tap10 0 0 vdd vdd dfxtp_held_pair
+xcap_11 tap11 0 0 vdd vdd dfxtp_held_pair
+xcap_12 tap12 0 0 vdd vdd dfxtp_held_pair
+xcap_13 tap13 0 0 vdd vdd dfxtp_held_pair
+xcap_14 tap14 0 0 vdd vdd dfxtp_held_pair
+xcap_15 tap15 0 0 vdd vdd dfxtp_held_pair
 
 * coarse counter clock pins behind the tap0 followers, which keep them off the taps: four
 * dfrtp_1 CLK pins each, 1.79 fF apiece in the kit's typical Liberty

@@ -400,18 +400,18 @@ C {lab_pin.sym} 780 2100 0 0 {name=l178 lab=NBIAS}
 C {lab_pin.sym} 820 2130 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 820 2100 0 0 {name=l180 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2400 0 0 {name=R1
-L=16
+L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l181 lab=o1}
 C {lab_pin.sym} 0 2430 0 0 {name=l182 lab=cz}
 C {lab_pin.sym} -20 2400 0 0 {name=l183 lab=VSS}
-T {about 17 kohm puts the Miller zero in the left half plane} -60 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {about 8.9 kohm: the pole of R1 with M41's gate stays above 100 MHz, the zero sits past the crossing} -60 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2370 0 0 {name=l184 lab=cz}
 C {lab_pin.sym} 400 2430 0 0 {name=l185 lab=vdum}
-T {Miller capacitor, about 0.4 pF} 340 2450 0 0 0.2 0.2 {}
+T {Miller capacitor, about 0.8 pF: unity gain 8 to 18 MHz, 85 deg or more at the four corners} 340 2450 0 0 0.2 0.2 {}
 C {capa.sym} 800 2400 0 0 {name=Cw1 value=1f m=1}
 C {lab_pin.sym} 800 2370 0 0 {name=l186 lab=o1}
 C {lab_pin.sym} 800 2430 0 0 {name=l187 lab=VSS}

@@ -118,10 +118,10 @@ orders that follow added W1 to W6.
        a line locked at 15.03 ns read +19.5 ps, passing the rows that exist to catch it.
      - serious
      - Line delays counted from the empty line (the k-th tap 16 edge belongs to the k-th tap0
-       edge after the line input opens), worst error over the last 20 periods, and a goal holding
-       the slow end of the line at or under 13.5 ns.
+       edge after the line input opens), worst error over the last 20 periods, and a row
+       (line_slow_end) holding the slow end of the line at or under 13.5 ns.
      - pytest case with a 15 ns line that must fail; ``lock`` (false_lock, lock_mismatch);
-       ``line`` (goal on delay_slow_ns) at every corner.
+       ``line`` (row line_slow_end on delay_slow_ns) at every corner.
    * - V2
      - ``model_error_lsb`` counted tap crossings between the banks' clock pins, which is the code
        less the flops' sampling offset, so model_agreement was met without a model.
@@ -148,7 +148,7 @@ orders that follow added W1 to W6.
        tap would pin the loop at VDD.
      - serious
      - 7 fF of estimated route on every tap outside the core and a stronger control path.
-     - ``line``: delay_fast_ns at every corner, with a goal at 4.0 ns.
+     - ``line``: delay_fast_ns at every corner, with the row line_fast_end at 4.0 ns.
    * - V6
      - TAP0B and TAP0N also clocked ``coarse`` and ``en_sync`` outside the core, so the lock
        point moved by 6.8 ps per fF at tt and 14.8 ps per fF at ss_cold.

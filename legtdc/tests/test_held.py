@@ -43,7 +43,17 @@ def test_kit_flop():
     with open(KIT) as handle:
         text = handle.read()
     out = held.write(text)
-    devices = [line for line in out.splitlines() if line.startswith("X")]
+    single = out.split(f".ends {held.HELD}")[0]
+    devices = [line for line in single.splitlines() if line.startswith("X")]
     assert len(devices) == 12
     for tied in held.TIES:
         assert tied not in out.split(".subckt")[1]
+
+
+def test_pair_is_the_single_cell_doubled():
+    with open(KIT) as handle:
+        out = held.write(handle.read())
+    single = out.split(f".subckt {held.HELD} ")[1].split(".ends")[0].splitlines()[1:]
+    pair = out.split(f".subckt {held.PAIR} ")[1].split(".ends")[0].splitlines()[1:]
+    assert len(single) == 12
+    assert pair == [line + " mult=2 m=2" for line in single]

@@ -194,7 +194,7 @@ about 0.5 V its amplifier died, the dummy node fell to ground, and the charge it
 +2.3 fC of up charge each cycle at 0.13 V, which pulled VCTRL out before the loop could settle
 there. The slow end of the line has to come under 15 ns at every corner (the plan says 13.5 ns).
 Fixed with the low-Vt line (Delay line, above): its slow end is 8.6 to 11.0 ns on the extracted
-core, a goal holds it at 13.5 ns, and `lock` from the slow end locks at every corner.
+core, a row (line_slow_end) holds it at 13.5 ns, and `lock` from the slow end locks at every corner.
 
 **Jitter estimate over its stretch target (open).** `jitter` at tt estimated 19.0 ps rms, most of
 it broadband noise of dl_bias's VN and VP nodes, which carried about 3 fF. 128 fF of MIM
@@ -247,15 +247,51 @@ stays in `signoff/pending` until it is understood.
 77 to 79 deg at VCTRL of 0.4 and 0.6 of the supply and in the pulse state at 0.8, but the idle
 pump at VCTRL = 1.30 V (0.8 of 1.62 V, 0.32 V from the rail, outside the pump's 0.35 V range)
 shows 29.6 dB of loop gain at -180 deg at the lowest frequency, so the bench gives no figure.
-The loop locks at 0.88 V there. The bench's top point should stay inside the pump's range at
-every supply, or the amplifier must hold to the rail.
+The loop locks at 0.88 V there. A rerun of that point on 2026-12-23 with the resized Miller network
+(below) and the bench's 1 Mohm VCTRL feed changed to 300 and 100 kohm gave the same -180 deg with
+more gain (42.5 and 56.0 dB), and with VCTRL held by an ideal source a DC sweep of the cut gate
+shows the amplifier inverting as it should. So a second loop closes through VCTRL: at 125 C the
+off low-Vt switches between the pump's source and sink nodes and VCTRL leak about 34 nS from the
+dummy node onto VCTRL, VCTRL moves with the dummy node through the feed, and the pair's VCTRL
+input carries that back. Cut at the feedback gate, the rest of the circuit holds this weak
+positive loop, so the measured return ratio starts at -180 deg although the follower with both
+loops (gain A (1 - a), with a the share of VCTRL the leak moves) is stable at DC. The point also
+fails at 0.784 and 0.7 of the supply, so keeping the top point 0.35 V from the rail does not
+clear it. Two ways remain: standard-Vt steering switches on VCTRL (less leak, but slower at
+VCTRL 0.6 V at ss_cold), or an amps cut at the second-stage gate, which every loop through the
+amplifier's output passes. Stays in `signoff/pending` (crossings).
+
+**Pump amplifier margin at ss_cold.** The CI run of 2026-12-23 gave `amps` 27.0 deg at ss_cold
+(86.8 to 94.6 deg at the other corners). At VCTRL 0.6 and 0.8 of the supply the loop gain fell
+only 8 dB from 10 to 100 MHz and its phase rose from -80 to -67 deg, then fell to -197 deg at
+200 MHz: the 17 kohm zero resistor (`res_high_po_0p35` L=16, 16.9 kohm at tt) isolated the 0.4 pF
+Miller capacitor from the second stage's gate (M41, W=32 L=1, some 260 fF) above about 36 MHz, so
+that node's pole landed under the crossing. Five sizings were run with `amps` at the four corners
+(2026-12-23), lowest margin over the corners: R1 L=4 with C1 14 x 14, 55.8 deg (ff_cold); L=6 with
+14 x 14, 62.4; L=4 with 20 x 20, 71.6; L=6 with 20 x 20, 78.7; L=8 (8.9 kohm) with 20 x 20 (about
+0.8 pF), 85.2 (ff_cold), with 86.5 at tt, 86.7 at ss_hot and 94.4 at ss_cold, unity gain at 8 to
+18 MHz, and 84.9 to 92.0
+deg at sf, fs and both passive corners. The last is in `cells/cp.sch`.
 
 **CI over 45 minutes (open).** The CI run of 2026-12-23 took 56 minutes on 8 cores and 405 CPU
 minutes of simulation. With eight runs side by side each run took 1.5 to 1.8 times its time alone
-(`lock` at tt 27 minutes against 15.4). Two levers are prepared but not run or committed. One
-loads each tap with one D-side cell whose devices are at m=2 for the two flops, instead of two
-cells, which removes 192 of the lock deck's devices. The other starts `loop` at VCTRL 0.87 V with
-the capacitor reset off and runs it 0.4 us instead of 0.8 us.
+(`lock` at tt 27 minutes against 15.4). Three levers were tried on 2026-12-23:
+
+- Each tap now carries one D-side cell whose devices are at m=2 (mult=2) for the two flops
+  (`dfxtp_held_pair`), instead of two cells: 192 device instances where the held flops had 384. `lock` at
+  tt with it gave -11.3 ps and vctrl_lock 0.8563 V (full pair of cells before: -11.08 ps).
+- A 100 ps time step in `lock` instead of 50 ps (run side by side with the 50 ps deck, both at tt
+  with their 5 samples, 12 ngspice runs on 8 cores) took 2229 s against 2210 s: the tap and
+  reference edges set the step (65960 time points against 76690), not the bound. It also moved
+  the phase error from -11.3 to -5.05 ps, so it was not kept.
+- Starting `loop` at VCTRL 0.87 V with the capacitor reset off and running it 0.5 us instead of
+  0.8 us would save about a quarter of `loop`, some 10 CPU minutes over the corners; it was not
+  run. At ss_hot, with beta 0.12 per cycle, the last 20 periods would start before the loop has
+  settled from a 50 mV start error.
+
+`lock` (one 3 us run at each corner plus five samples at tt, about 22 CPU minutes each at tt)
+and `top` (1.1 us of the whole converter) are most of the time, and both lengths are set by the
+rows they carry. The line rows now run `line` in CI too, 4.4 minutes a corner at tt alone.
 
 **REF loaded differently in each bench.** `lock` and `loop` hung four flop clock pins on REFB and
 `top` none. REF's next stage is the kit clock gate in front of tdc_digital, so all three benches
