@@ -35,28 +35,33 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
+# a square of half-side h centred on (x, y)
+proc square {layer x y h} {
+  rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
 proc via1 {x y} {
-  rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-  rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  square metal1 $x $y 0.16
+  square metal2 $x $y 0.16
+  square via1 $x $y 0.13
 }
 
 proc via2 {x y} {
-  rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-  rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-  rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+  square metal2 $x $y 0.19
+  square metal3 $x $y 0.25
+  square via2 $x $y 0.14
 }
 
 # contact on a kit cell pin, whose own local interconnect takes the mcon
 proc pin {x y} {
-  rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-  rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+  square metal1 $x $y 0.16
+  square mcon $x $y 0.085
 }
 
 proc via3 {x y} {
-  rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-  rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-  rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+  square metal3 $x $y 0.25
+  square metal4 $x $y 0.25
+  square via3 $x $y 0.16
 }
 
 proc port_label {name index layer x y} {

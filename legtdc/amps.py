@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, load_wrdata, run_post
+from .waves import WaveError, load_wrdata, logical_lines, run_post
 
 CELL = "cp"
 OPEN_CELL = "cp_open"
@@ -21,17 +21,6 @@ CUT = "fb"
 STATES = {"s0": "idle", "s1": "both"}
 # VCTRL as a fraction of the supply, across the control range that holds every corner's lock point
 FRACTIONS = ("0.4", "0.6", "0.8")
-
-
-def logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def open_loop(text, cell=CELL, node=NODE, cut=CUT, name=OPEN_CELL):

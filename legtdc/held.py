@@ -18,6 +18,8 @@ the generator stops.
 
 import sys
 
+from .waves import logical_lines
+
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 HELD = "dfxtp_held"
 # both banks' flops on one tap as one instance: each device twice (m=2; mult=2 scales its
@@ -36,12 +38,7 @@ class HeldError(Exception):
 
 def subckt(text, name):
     """Header pins and device lines of one subcircuit, '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
+    lines = [line.strip() for line in logical_lines(text)]
     start = None
     for i, line in enumerate(lines):
         words = line.split()

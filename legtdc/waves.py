@@ -11,6 +11,17 @@ class WaveError(ValueError):
     """A table or waveform that cannot be measured."""
 
 
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
 def load_wrdata(path):
     """Header words and the number block of a `wrdata` file."""
     try:

@@ -28,62 +28,70 @@ ring oscillator drives a code-density calibration at start-up.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit ec048e5 (2026-12-23, 8
-cores). The delay-line core is drawn and extracted in every bench that holds the line (`top`,
-`lock`, `loop`, `amps`, `core`); the other blocks are schematics, `ring` takes NBIAS from the bias
-leaf and `jitter` runs on the leaf cells. Codes are before calibration, and the model is not built.
-That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF FAIL for `legtdc`: amplifier_stability
-gave 27.0 deg at ss_cold, and the three goals on the line errored because `signoff run` does not
-run a bench that only goals use. Both are now in `signoff/pending`, which makes the next run OPEN
-at best, and no run of the present commit has been made.
+The figures below come from one `.ci/run` on a clean clone of commit d692b25 (2026-12-23, 8
+cores, 51.7 minutes). The delay-line core is drawn and extracted in every bench that holds the
+line (`top`, `lock`, `loop`, `line`, `amps`, `core`); the other blocks are schematics, `ring` takes
+NBIAS from the bias leaf and `jitter` runs on the leaf cells. Codes are before calibration, and
+the model is not built. That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF OPEN for
+`legtdc`: every row that was measured is met, except the stretch row jitter, and every row that
+failed has no bench or figure yet and is in `signoff/pending`. The commit after it changes no
+netlist or layout (the same GDS, cell netlists and tests).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | conversion error, 4 intervals x 2 phases (LSB) | -0.52 to 0.48 | -0.32 to 0.68 | -0.52 to 0.68 | -0.76 to 0.48 |
-| static phase error from reset (ps) | -10 | 35.5 | 43.7 | -30.4 |
-| lock time from EN (ns) | 306 | 526 | 257 | 216 |
-| phase error from the slow end, reset off (ps) | -11.1 | 38.8 | 34.7 | -33.2 |
-| loop gain per cycle beta | 0.267 | 0.122 | 0.301 | 0.436 |
-| loop phase margin (deg) | 82.3 | 86.5 | 81.3 | 77.4 |
-| PFD reset pulse, narrowest (ps) | 280 | 425 | 461 | 201 |
+| static phase error from reset (ps) | -8.8 | 35.6 | 35.5 | -29.5 |
+| lock time from EN (ns) | 306 | 536 | 267 | 226 |
+| phase error from the slow end, reset off (ps) | -11.3 | 38.0 | 31.8 | -31.6 |
+| phase error from the slow end, 5 mismatch samples (ps) | -41.6 to -14.6 | | | |
+| locked VCTRL (V) | 0.856 | 0.893 | 0.889 | 0.865 |
+| loop gain per cycle beta | 0.273 | 0.125 | 0.295 | 0.440 |
+| loop phase margin (deg) | 82.2 | 86.4 | 81.5 | 77.3 |
+| PFD reset pulse, narrowest (ps) | 280 | 425 | 462 | 201 |
 | PFD reset pulse, widest (ps) | 288 | 429 | 469 | 204 |
-| pump up/down mismatch, 0.35 V from either rail (%) | -2.33 | -2.63 | -2.5 | -1.79 |
-| pump amplifier phase margin, worst (deg) | 91.9 | 94.6 | 27 | 86.8 |
-| transistor supply current (uA) | 318 | 291 | 283 | 363 |
-| ring start-up, worst state (ns) | 11 | 12.7 | 4.17 | 9.65 |
+| pump up/down mismatch, 0.35 V from either rail (%) | -2.33 | -2.63 | -2.50 | -1.79 |
+| pump amplifier phase margin, worst (deg) | 86.5 | 86.7 | 94.4 | 85.2 |
+| line slow end (ns) | 9.34 | 8.60 | 8.83 | 10.98 |
+| line fast end (ns) | 2.28 | 3.54 | 2.79 | 1.52 |
+| line gain at lock (ns/V) | 12.7 | 6.59 | 13.3 | 18.5 |
+| line stage rise minus fall (ps) | -10.1 | -23.2 | 28.8 | -5.5 |
+| drawn core stage rise minus fall, `core` (ps) | -8.36 | -22.2 | 28.7 | -3.97 |
+| transistor supply current (uA) | 318 | 291 | 283 | 364 |
+| ring start-up, worst state (ns) | 11.0 | 12.7 | 4.17 | 9.65 |
 | ring base frequency (MHz) | 116 | 104 | 108 | 127 |
 | calibration time (us) | 143 | 159 | 154 | 131 |
 | last-tap jitter estimate (ps rms) | 12.7 | 10.8 | 13.2 | 13.2 |
-| drawn core stage spread (%) | 0.572 | 0.591 | 0.285 | 1.03 |
-| drawn core stage rise minus fall (ps) | -8.36 | -22.2 | 28.7 | -3.97 |
+| drawn core stage spread (%) | 0.572 | 0.591 | 0.285 | 1.035 |
 
-The line's own figures, from `signoff sim` outside CI (`line`, extracted core; tt rerun on
-2026-12-23, the other corners from the run recorded in the design notes): fast end 2.28,
-3.54, 2.79 and 1.52 ns, slow end 9.34, 8.60, 8.83 and 10.99 ns, gain 12.7, 6.6, 13.3 and 18.5
-ns/V at tt, ss_hot, ss_cold and ff_cold. The capture bank's sampling offsets (`capture`,
-schematic) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at ff_hot_low; the other
-corners were run before this session's changes and are in the design notes.
+The calibration-time row (10 samples at each corner) reached 170.5 us at ss_hot sample 1. The
+planted faults pfd_a_swapped (loop free run ends -2640 ps from lock at tt, no margin) and
+ring_starved were caught, and tap_dummy_load in `dl_core`. The capture bank's sampling offsets
+(`capture`, schematic, no row) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at
+ff_hot_low from `make crossings`.
 
 The transistor current is over the 280 uA budget before the logic's share is added (see the
 design notes). The drawn core is 2463.6 um2, DRC clean and LVS matched (199 devices).
 
 ### Run time
 
-`.ci/run` took 56 minutes of wall time, and its simulations 405 CPU minutes, against the 45
-minutes this stage is held to. Each bench's longest run per corner, in minutes, with eight runs
-side by side:
+`.ci/run` took 51.7 minutes of wall time, and its simulations 399 CPU minutes (365 for `legtdc`,
+34 for `dl_core`), against the 45 minutes this stage is held to. Each bench's longest run per
+corner, in minutes, with the two configurations side by side on eight cores:
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| top | 28.2 | 23.1 | 26.5 | 36.7 |
-| lock (tt: 1 + 5 samples) | 27.0 | 22.6 | 24.8 | 34.8 |
-| loop | 10.7 | 7.3 | 7.5 | 8.5 |
-| ring (11 runs each) | 0.2 | 0.2 | 0.2 | 0.2 |
-| jitter, amps | 0.3 | 0.3 | 0.3 | 0.3 |
-| core (`dl_core`) | 3.0 | | | |
+| top | 27.2 | 21.2 | 25.4 | 36.1 |
+| lock (tt: 1 + 5 samples, 100.2 in all) | 20.1 | 16.8 | 18.9 | 26.1 |
+| loop | 6.7 | 5.4 | 6.1 | 8.6 |
+| line | 4.5 | 4.3 | 4.5 | 4.7 |
+| ring (11 runs each) | 0.2 | 0.2 | 0.3 | 0.3 |
+| jitter | 0.3 | 0.3 | 0.3 | 0.3 |
+| amps | 0.1 | 0.1 | 0.1 | 0.1 |
+| core (`dl_core`) | 4.5 | 4.1 | 4.3 | 4.9 |
 
-The planted faults add 4 loop runs and 44 ring runs. `python3 -m legtdc.runtimes FOLDER` prints
-this table from a run folder.
+The planted faults add 4 loop runs (5.8 to 8.9 minutes), 40 ring runs and 4 core runs; they run
+after the rows, 9 minutes of the wall time. `python3 -m legtdc.runtimes FOLDER` prints this table
+from a run folder.
 
 ### Crossings
 
@@ -115,8 +123,12 @@ the bench, schematic elsewhere) gave:
 | stage rise-fall (ps) | 45.19 | -48.85 | -79.43 | -8.378 | -8.351 |  |
 
 Every locked row held at the crossings except amplifier_stability at ff_hot_low, where `amps` gave
-no figure (positive feedback at VCTRL 1.30 V, outside the pump's range at 1.62 V). The passives
-crossings move the MIM and resistors but not the 7 fF route estimate.
+no figure. The passives crossings move the MIM and resistors but not the 7 fF route estimate.
+The pump amplifier row is from before its Miller network was resized (commit d692b25); `amps`
+at the crossings afterwards (`signoff sim crossings/legtdc.toml amps`, 2026-12-23, extracted core)
+gave 87.2 deg at sf, 84.9 at fs, 80.5 at passives_low and 92.0 at passives_high, and still no
+figure at ff_hot_low, where the return ratio at the feedback gate starts at -180 deg at VCTRL
+0.8 of 1.62 V, and at 0.7 in the same run folder's deck rerun with ngspice (design notes, Pump amplifier at ff, 125 C and 1.62 V).
 
 ### Lock under mismatch
 
@@ -126,6 +138,11 @@ crossings move the MIM and resistors but not the 7 fF route estimate.
 |---|---|---|---|---|
 | tt | -11.1 | 9 of 10, -42.0 to +17.5 | 18.5 | sample 8 at 1.5 periods (+10051 ps) |
 | ss_cold | +34.7 | 8 of 10, -9.8 to +35.9 | 16.0 | sample 8 at 1.5 periods, sample 9 at +106 ps |
+
+A run of the lock deck with VCTRL forced (8 samples at tt, 2026-12-23, outside CI) put the line's
+slow end at 7.6 to 16.8 ns across the samples (9.35 ns nominal), following the stages' n-side bias
+VN: the bias diodes are too small for the stages they set (design notes, Lock under mismatch: the
+cause).
 
 Only `SIGNOFF PASS` is signed off. Rows not met yet, and every part of the specification not built
 yet, are listed with their reasons in `signoff/pending`, which CI prints.

@@ -243,6 +243,22 @@ the line's own mismatch gives there; the device that does it has not been found.
 run near weak inversion at the slow end. The locked row (5 samples at tt) passes in CI; this run
 stays in `signoff/pending` until it is understood.
 
+**Lock under mismatch: the cause (open).** The lock deck with VCTRL forced through 1 ohm (the
+same devices in the same order, so the same draws; `signoff sim` with 8 samples at tt,
+2026-12-23, run outside the project in a copy) gave the line delay, tap0 to tap 16, and the
+bias voltages at VCTRL 0, 0.3, 0.67 and 0.86 V. At VCTRL 0 the slow end was 9.35 ns nominal and
+7.58, 12.16, 8.53, 8.63, 8.16, 12.10, 7.65 and 16.79 ns for samples 1 to 8; VN followed it
+(0.808 V nominal, 0.853, 0.773, 0.819, 0.821, 0.830, 0.772, 0.833 and 0.731 V), about 38 mV
+sigma, while NBIAS stayed within 5 mV and VP within 30 mV. Sample 8's 16.8 ns slow end is the
+1.5-period lock, and samples 2 and 6 come within 1.4 ns of the 13.5 ns line. The n-side diode
+that makes VN (W=0.5 L=0.25, 0.125 um2) and the p-side copy that feeds it (two halves of W=0.5
+L=0.35) are each 7.5 times smaller than the stage device they set (W=3.75 L=0.25 and W=7.5
+L=0.35), so their threshold mismatch moves all 16 stages together and none of it averages out.
+The next step is the bias mirror at 16 times the area or more: longer diodes at the same W/L
+keep the current (with a systematic ratio error from the length, to be checked over the
+corners), or diodes at the stage's size with 7.5 times the bias current, which the supply budget
+does not have. Both change the drawn core, so they wait for the next pass on the layout.
+
 **Pump amplifier at ff, 125 C and 1.62 V (open).** In `make crossings`, `amps` at ff_hot_low gave
 77 to 79 deg at VCTRL of 0.4 and 0.6 of the supply and in the pulse state at 0.8, but the idle
 pump at VCTRL = 1.30 V (0.8 of 1.62 V, 0.32 V from the rail, outside the pump's 0.35 V range)
@@ -273,8 +289,9 @@ that node's pole landed under the crossing. Five sizings were run with `amps` at
 18 MHz, and 84.9 to 92.0
 deg at sf, fs and both passive corners. The last is in `cells/cp.sch`.
 
-**CI over 45 minutes (open).** The CI run of 2026-12-23 took 56 minutes on 8 cores and 405 CPU
-minutes of simulation. With eight runs side by side each run took 1.5 to 1.8 times its time alone
+**CI over 45 minutes (open).** The first CI run of 2026-12-23 took 56 minutes on 8 cores and 405 CPU
+minutes of simulation; the second (commit d692b25, with the first lever below and `line` added)
+took 51.7 minutes and 399 CPU minutes, of which `lock` 162, `top` 110 and the fault runs of `legtdc` 37. With eight runs side by side each run took 1.5 to 1.8 times its time alone
 (`lock` at tt 27 minutes against 15.4). Three levers were tried on 2026-12-23:
 
 - Each tap now carries one D-side cell whose devices are at m=2 (mult=2) for the two flops
@@ -285,9 +302,10 @@ minutes of simulation. With eight runs side by side each run took 1.5 to 1.8 tim
   reference edges set the step (65960 time points against 76690), not the bound. It also moved
   the phase error from -11.3 to -5.05 ps, so it was not kept.
 - Starting `loop` at VCTRL 0.87 V with the capacitor reset off and running it 0.5 us instead of
-  0.8 us would save about a quarter of `loop`, some 10 CPU minutes over the corners; it was not
-  run. At ss_hot, with beta 0.12 per cycle, the last 20 periods would start before the loop has
-  settled from a 50 mV start error.
+  0.8 us would save about a quarter of each `loop` run, the four fault runs too, some 25 CPU
+  minutes. It was not run and is not taken: the pfd_a_swapped fault is caught because its loop,
+  started from reset, ends 2640 ps from lock at tt; started at the lock point, with one pump
+  pushing each way, it might sit near lock and read as a loop with a small gain.
 
 `lock` (one 3 us run at each corner plus five samples at tt, about 22 CPU minutes each at tt)
 and `top` (1.1 us of the whole converter) are most of the time, and both lengths are set by the
