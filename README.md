@@ -34,8 +34,9 @@ line (`top`, `lock`, `loop`, `line`, `amps`, `core`); the other blocks are schem
 NBIAS from the bias leaf and `jitter` runs on the leaf cells. Codes are before calibration, and
 the model is not built. That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF OPEN for
 `legtdc`: every row that was measured is met, except the stretch row jitter, and every row that
-failed has no bench or figure yet and is in `signoff/pending`. The commit after it changes no
-netlist or layout (the same GDS, cell netlists and tests).
+failed has no bench or figure yet and is in `signoff/pending`. A second `.ci/run` on a clean
+clone of ae0d092 (the same netlists and layout, with a refactor of the scripts) gave the same
+verdicts and the same row values in both configurations, in 58.5 minutes.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -74,9 +75,10 @@ design notes). The drawn core is 2463.6 um2, DRC clean and LVS matched (199 devi
 
 ### Run time
 
-`.ci/run` took 51.7 minutes of wall time, and its simulations 399 CPU minutes (365 for `legtdc`,
-34 for `dl_core`), against the 45 minutes this stage is held to. Each bench's longest run per
-corner, in minutes, with the two configurations side by side on eight cores:
+`.ci/run` of d692b25 took 51.7 minutes of wall time, and its simulations 399 CPU minutes (365
+for `legtdc`, 34 for `dl_core`), against the 45 minutes this stage is held to; the run of ae0d092,
+the same simulations, took 58.5 minutes and 450 CPU minutes on the same machine. Each bench's longest run per
+corner in the run of d692b25, in minutes, with the two configurations side by side on eight cores:
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

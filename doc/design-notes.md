@@ -291,12 +291,17 @@ deg at sf, fs and both passive corners. The last is in `cells/cp.sch`.
 
 **CI over 45 minutes (open).** The first CI run of 2026-12-23 took 56 minutes on 8 cores and 405 CPU
 minutes of simulation; the second (commit d692b25, with the first lever below and `line` added)
-took 51.7 minutes and 399 CPU minutes, of which `lock` 162, `top` 110 and the fault runs of `legtdc` 37. With eight runs side by side each run took 1.5 to 1.8 times its time alone
+took 51.7 minutes and 399 CPU minutes, of which `lock` 162, `top` 110 and the fault runs of `legtdc` 37. The
+third (ae0d092, the same netlists and layout, the same figures) took 58.5 minutes and 450 CPU
+minutes, `top` at ff_cold 40.6 against 36.1. With eight runs side by side each run took 1.5 to 1.8 times its time alone
 (`lock` at tt 27 minutes against 15.4). Three levers were tried on 2026-12-23:
 
 - Each tap now carries one D-side cell whose devices are at m=2 (mult=2) for the two flops
   (`dfxtp_held_pair`), instead of two cells: 192 device instances where the held flops had 384. `lock` at
-  tt with it gave -11.3 ps and vctrl_lock 0.8563 V (full pair of cells before: -11.08 ps).
+  tt with it gave -11.3 ps and vctrl_lock 0.8563 V (full pair of cells before: -11.08 ps). Its
+  saving is not established: `lock` at tt (6 runs) took 134 CPU minutes in the CI run before it
+  and 100.2 and 124.3 in the two CI runs after it, which simulated the same netlists and printed
+  the same figures (d692b25 and ae0d092), so the spread from run to run is as large as the change.
 - A 100 ps time step in `lock` instead of 50 ps (run side by side with the 50 ps deck, both at tt
   with their 5 samples, 12 ngspice runs on 8 cores) took 2229 s against 2210 s: the tap and
   reference edges set the step (65960 time points against 76690), not the bound. It also moved
