@@ -1,7 +1,8 @@
 # Delay-line core for batch Magic: writes build/gds/dl_core.gds
 
 # Device sizes, as in cells/dl_stage.sch and cells/dl_bias.sch (w, l in um). The reference,
-# floor, p diode and its copy are each drawn as two halves, so their w here is half the schematic's.
+# the floors, the p diodes and the n path's copy are each drawn as two halves (mult=2 in the
+# schematic), so each half here has the schematic's w.
 set starve_p   {w 7.5  l 0.35}
 set switch_p   {w 2.1  l 0.35}
 set switch_n   {w 1.4  l 0.15}
@@ -11,7 +12,8 @@ set feed_n     {w 0.42 l 1.0}
 set floor_n    {w 0.68 l 1.0}
 set control_n  {w 1.5  l 2.0}
 set diode_p    {w 0.5  l 0.35}
-set diode_n    {w 0.5  l 0.25}
+set diode_n    {w 1.2  l 0.75}
+set pair_p     {w 4.0  l 2.0}
 set decap_side 8.0
 
 # floorplan
@@ -107,6 +109,7 @@ set cell_floor   [device sky130_fd_pr__nfet_01v8 $floor_n {topc 1 botc 0 guard 1
 set cell_control [device sky130_fd_pr__nfet_01v8 $control_n {topc 1 botc 0 guard 1 viagr 100}]
 set cell_diode_n [device sky130_fd_pr__nfet_01v8 $diode_n {topc 1 botc 0 guard 1 viagr 100}]
 set cell_diode_p [device sky130_fd_pr__pfet_01v8_lvt $diode_p {topc 0 botc 1 guard 1 viagr 100}]
+set cell_pair_p  [device sky130_fd_pr__pfet_01v8_lvt $pair_p {topc 0 botc 1 guard 1 viagr 100}]
 set cell_decap   [device sky130_fd_pr__cap_mim_m3_1 [list w $decap_side l $decap_side] {}]
 
 load dl_core
@@ -231,8 +234,9 @@ via1 0.46 $y_bottom
 
 
 # Bias mirror. The mirror halves are placed ABBA (floor, reference, reference, floor on the n
-# side and copy, diode, diode, copy on the p side), and every terminal drops on metal2 to
-# one of five metal3 buses between the two rows.
+# side), the VP diode's two halves side by side, and the n path (its floor and control copies,
+# its own p diode and copy ABBA, the n diode) to the right; every terminal drops on metal2 to
+# one of six metal3 buses between the two rows.
 set xb [expr {$x_last + 3.5}]
 set y_nb 0.8
 set y_pb 13.0
@@ -241,9 +245,14 @@ set bus(NBIAS) 5.8
 set bus(VCTRL) 6.6
 set bus(VN) 7.4
 set bus(VP) 8.2
+set bus(VQ) 9.0
+# the n path starts 1.34 um clear of the VP decoupling MIM, which its VQ bus passes under
+set xn [expr {$xb + 22.6}]
+set xe [expr {$xn + 16.2}]
 foreach net {IBIAS NBIAS VCTRL VN VP} {
-  rect metal3 [expr {$xb - 2.0}] [expr {$bus($net) - 0.25}] [expr {$xb + 21.0}] [expr {$bus($net) + 0.25}]
+  rect metal3 [expr {$xb - 2.0}] [expr {$bus($net) - 0.25}] $xe [expr {$bus($net) + 0.25}]
 }
+rect metal3 [expr {$xn - 0.3}] [expr {$bus(VQ) - 0.25}] $xe [expr {$bus(VQ) + 0.25}]
 
 proc drop {x y net} {
   global bus
@@ -275,14 +284,18 @@ set x_ref_a     [expr {$xb + 4.2}]
 set x_ref_b     [expr {$xb + 7.1}]
 set x_floor_b   [expr {$xb + 10.0}]
 set x_control   [expr {$xb + 13.4}]
-set x_diode_n   [expr {$xb + 16.425}]
 set x_feed      [expr {$xb + 18.95}]
 bias_n $cell_floor $x_floor_a $y_nb 0.645 0.46 VP NBIAS 1.2
 bias_n $cell_ref $x_ref_a $y_nb 0.645 0.62 IBIAS NBIAS 1.2
 bias_n $cell_ref $x_ref_b $y_nb 0.645 0.62 IBIAS NBIAS 1.2
 bias_n $cell_floor $x_floor_b $y_nb 0.645 0.46 VP NBIAS 1.2
 bias_n $cell_control $x_control $y_nb 1.145 0.87 VP VCTRL 1.7
-bias_n $cell_diode_n $x_diode_n $y_nb 0.27 0.40 VN VN 0.84
+
+# n path: floor copy halves, control copy, n diode
+bias_n $cell_floor [expr {$xn + 1.1}] $y_nb 0.645 0.46 VQ NBIAS 1.2
+bias_n $cell_floor [expr {$xn + 4.0}] $y_nb 0.645 0.46 VQ NBIAS 1.2
+bias_n $cell_control [expr {$xn + 7.5}] $y_nb 1.145 0.87 VQ VCTRL 1.7
+bias_n $cell_diode_n [expr {$xn + 10.9}] $y_nb 0.52 0.72 VN VN 1.08
 
 # gate feed: its source is NBIAS and its gate goes up to the supply rail
 place $cell_feed $x_feed $y_nb
@@ -298,21 +311,28 @@ via1 $x_feed [expr {$y_starve_p + 4.53}]
 rect metal1 [expr {$x_feed - 0.8}] [expr {$y_starve_n - 2.6}] [expr {$x_feed + 0.8}] [expr {$y_nb - 0.9}]
 
 # p side: sources strapped to the rings, rings up to the supply rail
-proc bias_p {cx y drain} {
-  global cell_diode_p y_starve_p
-  place $cell_diode_p $cx $y
-  via1 [expr {$cx - 0.32}] [expr {$y + 0.18}]
-  rect metal2 [expr {$cx - 0.48}] [expr {$y + 0.02}] [expr {$cx - 0.8}] [expr {$y + 0.34}]
-  drop [expr {$cx - 0.7}] [expr {$y + 0.18}] $drain
-  via1 $cx [expr {$y - 0.39}]
-  drop $cx [expr {$y - 0.39}] VP
-  rect metal1 [expr {$cx + 0.2}] [expr {$y + 0.0}] [expr {$cx + 0.9}] [expr {$y + 0.36}]
-  rect metal1 [expr {$cx + 0.78}] [expr {$y + 0.8}] [expr {$cx + 1.0}] [expr {$y_starve_p + 4.5}]
+# p device: drain strip at -strip with its via dy above the centre, gate pad at -pad below it,
+# source strapped to the ring at ring_side, ring up to the supply rail from ring_top
+proc bias_p {cell cx y strip dy pad ring_side ring_top drain gate} {
+  global y_starve_p
+  place $cell $cx $y
+  via1 [expr {$cx - $strip}] [expr {$y + $dy}]
+  rect metal2 [expr {$cx - $strip - 0.16}] [expr {$y + $dy - 0.16}] [expr {$cx - $strip - 0.48}] [expr {$y + $dy + 0.16}]
+  drop [expr {$cx - $strip - 0.38}] [expr {$y + $dy}] $drain
+  via1 $cx [expr {$y - $pad}]
+  drop $cx [expr {$y - $pad}] $gate
+  rect metal1 [expr {$cx + $strip - 0.12}] [expr {$y + 0.0}] [expr {$cx + $ring_side}] [expr {$y + 0.36}]
+  rect metal1 [expr {$cx + $ring_side - 0.12}] [expr {$y + $ring_top}] [expr {$cx + $ring_side + 0.1}] [expr {$y_starve_p + 4.5}]
 }
-bias_p [expr {$xb + 3.1}] $y_pb VN
-bias_p [expr {$xb + 5.5}] $y_pb VP
-bias_p [expr {$xb + 7.9}] $y_pb VP
-bias_p [expr {$xb + 10.3}] $y_pb VN
+bias_p $cell_diode_p [expr {$xb + 5.5}] $y_pb 0.32 0.18 0.39 0.9 0.8 VP VP
+bias_p $cell_diode_p [expr {$xb + 7.9}] $y_pb 0.32 0.18 0.39 0.9 0.8 VP VP
+
+# n path's p diode and its copy, ABBA: copy, diode, diode, copy
+set y_pq 13.3
+foreach {dx drain} {2.0 VN 6.0 VQ 10.0 VQ 14.0 VN} {
+  bias_p $cell_pair_p [expr {$xn + $dx}] $y_pq 1.145 1.5 2.14 1.725 2.5 $drain VQ
+}
+rect nwell [expr {$xn + 0.0}] [expr {$y_pq - 3.1}] [expr {$xn + 16.0}] [expr {$y_pq + 3.3}]
 rect nwell [expr {$xb + 1.9}] [expr {$y_pb - 1.17}] [expr {$xb + 11.5}] [expr {$y_pb + 1.17}]
 
 # stage buses down to their metal3 buses, supply rails across the bias
@@ -320,8 +340,8 @@ rect metal2 [expr {$x_last + 1.2}] [expr {$y_starve_p + 3.775}] [expr {$xb - 0.6
 drop [expr {$xb - 0.76}] [expr {$y_starve_p + 3.935}] VP
 rect metal2 [expr {$x_last + 1.2}] [expr {$y_starve_n - 2.2}] [expr {$xb - 1.4}] [expr {$y_starve_n - 1.88}]
 drop [expr {$xb - 1.56}] [expr {$y_starve_n - 2.04}] VN
-rect metal1 [expr {$x_last + 1.2}] [expr {$y_starve_p + 4.29}] [expr {$xb + 21.0}] [expr {$y_starve_p + 4.77}]
-rect metal1 [expr {$x_last + 1.2}] [expr {$y_starve_n - 2.87}] [expr {$xb + 21.0}] [expr {$y_starve_n - 2.39}]
+rect metal1 [expr {$x_last + 1.2}] [expr {$y_starve_p + 4.29}] $xe [expr {$y_starve_p + 4.77}]
+rect metal1 [expr {$x_last + 1.2}] [expr {$y_starve_n - 2.87}] $xe [expr {$y_starve_n - 2.39}]
 
 
 # bias decoupling: VP to VDD above the bias, VN to VSS below it, both bottom plates on the rails

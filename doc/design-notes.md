@@ -259,6 +259,25 @@ keep the current (with a systematic ratio error from the length, to be checked o
 corners), or diodes at the stage's size with 7.5 times the bias current, which the supply budget
 does not have. Both change the drawn core, so they wait for the next pass on the layout.
 
+**Bias mirror rebuilt for mismatch.** The kit's threshold mismatch is 3.36 mV um for nfet_01v8 and
+10.89 mV um for pfet_01v8_lvt over the square root of W L mult, times a small-device factor (2.6 for
+W=0.5 L=0.25), so the old n diode carried about 25 mV sigma and each half of the p diode and its
+copy about 27 mV. A DC check of the bias cell with 16 starvers of each kind at mid-rail drains (20
+seeds at tt, ngspice outside signoff, 2026-12-23) gave the starvers' n current at VCTRL 0 a sigma
+of 35.8% of its mean, the p current 10.2%. Longer diodes at the same W/L bend the current ratio
+with VCTRL (at L=1 and L=1.4 the fast-end n current rose 81% and the p current fell 50%), so the
+p diode that sets VP stays at the starvers' length. The n side now has its own path: copies of the
+floor and control devices (M8, M9) into a long p diode (M10, W=4 L=2, two halves) whose copy M6
+matches only M10, into an n diode of W=1.2 L=0.75 (M7). That gave 9.6% for the n current and
+10.4% for the p current in the same check. It adds one branch of the floor and control current,
+about 12 uA at lock. `line` at tt with 8 samples on the schematic (signoff sim, 2026-12-23) gave
+slow ends of 8.3 to 10.3 ns (8.70 nominal); before the change 8 samples of the extracted core
+gave 8.4 to 10.8 ns for seven, and in one no tap 16 edge arrived within the 30 ns run at VCTRL 0. On the extracted core (`line`, one run a corner,
+2026-12-23) the slow end is 10.42 ns at tt (9.34 before), 10.31 at ss_cold and 9.86 at ss_hot,
+and the fast end 2.23, 2.75 and 3.46 ns; at ff_cold 11.98 and 1.49 ns, with K at 20.4 ns/V
+(18.5 before). Stage rise minus fall at lock is -12.3 ps (tt), +21.7 (ss_cold), -24.5 (ss_hot)
+and -4.0 (ff_cold), against -10.1, +28.8, -23.2 and -4.0 from the same bench before.
+
 **Pump amplifier at ff, 125 C and 1.62 V (open).** In `make crossings`, `amps` at ff_hot_low gave
 77 to 79 deg at VCTRL of 0.4 and 0.6 of the supply and in the pulse state at 0.8, but the idle
 pump at VCTRL = 1.30 V (0.8 of 1.62 V, 0.32 V from the rail, outside the pump's 0.35 V range)
