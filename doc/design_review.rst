@@ -140,7 +140,10 @@ orders that follow added W1 to W6.
      - The pump's dummy-node amplifier (1.2 uA tail, 2/0.5 pair) held the dummy node about 16 mV
        from VCTRL under mismatch, about 30 ps sigma of static phase error for the two pumps.
      - serious
-     - Larger tail and pair (C/gm near 100 ps) and pump devices of about four times the area.
+     - Larger tail and pair (C/gm near 100 ps) and pump devices of about four times the area;
+       then, because the 10-sample run found a lock at 1.5 periods from the line's bias, the n
+       side of the bias mirror on its own path with a long p diode pair and a 7 times larger n
+       diode (design notes, Bias mirror rebuilt for mismatch).
      - ``make lock-mismatch`` (``lock`` with 10 samples at tt and ss_cold), recorded in the
        README; lock_mismatch with 5 samples in CI.
    * - V5

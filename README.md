@@ -134,17 +134,21 @@ figure at ff_hot_low, where the return ratio at the feedback gate starts at -180
 
 ### Lock under mismatch
 
-`make lock-mismatch` (lock, 10 samples at tt and ss_cold, 2026-12-23):
+`make lock-mismatch` (lock, 10 samples at tt and ss_cold, extracted core), before and after the
+line's bias mirror got its own n path (commits before and at 4c817c8, 2026-12-23; the netlist
+change draws new samples):
 
-| corner | nominal (ps) | samples within 60 ps | sigma of those (ps) | failures |
-|---|---|---|---|---|
-| tt | -11.1 | 9 of 10, -42.0 to +17.5 | 18.5 | sample 8 at 1.5 periods (+10051 ps) |
-| ss_cold | +34.7 | 8 of 10, -9.8 to +35.9 | 16.0 | sample 8 at 1.5 periods, sample 9 at +106 ps |
+| corner | run | nominal (ps) | samples within 60 ps | sigma of those (ps) | failures |
+|---|---|---|---|---|---|
+| tt | before | -11.1 | 9 of 10, -42.0 to +17.5 | 18.5 | sample 8 at 1.5 periods (+10051 ps) |
+| ss_cold | before | +34.7 | 8 of 10, -9.8 to +35.9 | 16.0 | sample 8 at 1.5 periods, sample 9 at +106 ps |
+| tt | 4c817c8 | -6.87 | 10 of 10, -55.8 to +21.3 | 20.7 | none |
+| ss_cold | 4c817c8 | +37.6 | 7 of 10, -9.2 to +57.4 | 31.1 (all 10) | samples 1, 6, 8 at +76.9, +63.2, +64.6 ps |
 
-A run of the lock deck with VCTRL forced (8 samples at tt, 2026-12-23, outside CI) put the line's
-slow end at 7.6 to 16.8 ns across the samples (9.35 ns nominal), following the stages' n-side bias
-VN: the bias diodes are too small for the stages they set (design notes, Lock under mismatch: the
-cause).
+Before the change the slow end spread from 7.6 to 16.8 ns across the samples with the stages'
+n-side bias VN (a forced-VCTRL run of the lock deck, 8 samples at tt); after it no sample locks at
+1.5 periods, and the static error's spread, over the plan's 15 ps, is open (design notes, Bias
+mirror rebuilt for mismatch, and Lock under mismatch after the bias change).
 
 Only `SIGNOFF PASS` is signed off. Rows not met yet, and every part of the specification not built
 yet, are listed with their reasons in `signoff/pending`, which CI prints.

@@ -243,7 +243,7 @@ the line's own mismatch gives there; the device that does it has not been found.
 run near weak inversion at the slow end. The locked row (5 samples at tt) passes in CI; this run
 stays in `signoff/pending` until it is understood.
 
-**Lock under mismatch: the cause (open).** The lock deck with VCTRL forced through 1 ohm (the
+**Lock under mismatch: the cause.** The lock deck with VCTRL forced through 1 ohm (the
 same devices in the same order, so the same draws; `signoff sim` with 8 samples at tt,
 2026-12-23, run outside the project in a copy) gave the line delay, tap0 to tap 16, and the
 bias voltages at VCTRL 0, 0.3, 0.67 and 0.86 V. At VCTRL 0 the slow end was 9.35 ns nominal and
@@ -277,6 +277,17 @@ gave 8.4 to 10.8 ns for seven, and in one no tap 16 edge arrived within the 30 n
 and the fast end 2.23, 2.75 and 3.46 ns; at ff_cold 11.98 and 1.49 ns, with K at 20.4 ns/V
 (18.5 before). Stage rise minus fall at lock is -12.3 ps (tt), +21.7 (ss_cold), -24.5 (ss_hot)
 and -4.0 (ff_cold), against -10.1, +28.8, -23.2 and -4.0 from the same bench before.
+
+**Lock under mismatch after the bias change (open).** `make lock-mismatch` on commit 4c817c8
+(lock, 10 samples at tt and at ss_cold, extracted core, 2026-12-23) locked every sample at half a
+period: VCTRL 0.848 to 0.871 V at tt and 0.897 to 0.917 V at ss_cold, no lock at 1.5 periods. The
+static phase error is -55.8 to +21.3 ps at tt (sigma 20.7 ps, nominal -6.87) and -9.2 to +76.9 ps
+at ss_cold (sigma 31.1 ps about a mean of +36.7, nominal +37.6), where samples 1, 6 and 8 end at
++76.9, +63.2 and +64.6 ps against the 60 ps limit; the post script gave sample 1 no lock time
+and sample 6 a lock time of 2977.6 ns. The plan allows 15 ps of sigma. The new netlist changes every draw, so these samples are
+not the earlier ones with a new bias, and the spread was not broken down into pump, amplifier and
+line terms; the pump's random offset (Random offset of the pump, above) is the first suspect.
+The five samples of the locked row at tt are samples 1 to 5 here, -55.8 to +21.3 ps.
 
 **Pump amplifier at ff, 125 C and 1.62 V (open).** In `make crossings`, `amps` at ff_hot_low gave
 77 to 79 deg at VCTRL of 0.4 and 0.6 of the supply and in the pulse state at 0.8, but the idle
@@ -330,6 +341,11 @@ minutes, `top` at ff_cold 40.6 against 36.1. With eight runs side by side each r
   minutes. It was not run and is not taken: the pfd_a_swapped fault is caught because its loop,
   started from reset, ends 2640 ps from lock at tt; started at the lock point, with one pump
   pushing each way, it might sit near lock and read as a loop with a small gain.
+- trtol=2 in `lock` instead of 1 (a copy of the deck, both at tt on the new bias and the extracted
+  core, side by side with nothing else running, 2026-12-23): 12 minutes against 15, but the lock
+  settled at +2.43 ps against -6.87 ps, a 9 ps move for a fifth of the time. Not kept: trtol=1 is
+  the setting that agrees with a 20 ps step within 0.2 ps (Lock point moved with the truncation
+  tolerance, above).
 
 `lock` (one 3 us run at each corner plus five samples at tt, about 22 CPU minutes each at tt)
 and `top` (1.1 us of the whole converter) are most of the time, and both lengths are set by the
