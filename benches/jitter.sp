@@ -113,7 +113,8 @@ end
 let d = (tr + tf)/2
 set d1 = "$&d"
 repeat 6
-  let v2 = $v1 + (312.5e-12 - $d1)*($v1 - $v0)/($d1 - $d0)
+  * a step that gives the last delay again (converged) keeps the voltage instead of dividing by zero
+  let v2 = $v1 + (312.5e-12 - $d1)*($v1 - $v0)/($d1 - $d0 + 1e-18*(($d1 - $d0) eq 0))
   let v2 = v2 * (v2 gt 0)
   let v2 = v2 - (v2 - 1.98) * (v2 gt 1.98)
   set v0 = $v1

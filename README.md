@@ -28,75 +28,78 @@ ring oscillator drives a code-density calibration at start-up.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit d692b25 (2026-12-23, 8
-cores, 51.7 minutes). The delay-line core is drawn and extracted in every bench that holds the
+The figures below come from one `.ci/run` on a clean clone of commit d350629 (2026-12-23, 8
+cores, 57.7 minutes). The delay-line core is drawn and extracted in every bench that holds the
 line (`top`, `lock`, `loop`, `line`, `amps`, `core`); the other blocks are schematics, `ring` takes
 NBIAS from the bias leaf and `jitter` runs on the leaf cells. Codes are before calibration, and
 the model is not built. That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF OPEN for
 `legtdc`: every row that was measured is met, except the stretch row jitter, and every row that
-failed has no bench or figure yet and is in `signoff/pending`. A second `.ci/run` on a clean
-clone of ae0d092 (the same netlists and layout, with a refactor of the scripts) gave the same
-verdicts and the same row values in both configurations, in 58.5 minutes.
+failed has no bench or figure yet and is in `signoff/pending`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| conversion error, 4 intervals x 2 phases (LSB) | -0.52 to 0.48 | -0.32 to 0.68 | -0.52 to 0.68 | -0.76 to 0.48 |
-| static phase error from reset (ps) | -8.8 | 35.6 | 35.5 | -29.5 |
-| lock time from EN (ns) | 306 | 536 | 267 | 226 |
-| phase error from the slow end, reset off (ps) | -11.3 | 38.0 | 31.8 | -31.6 |
-| phase error from the slow end, 5 mismatch samples (ps) | -41.6 to -14.6 | | | |
-| locked VCTRL (V) | 0.856 | 0.893 | 0.889 | 0.865 |
-| loop gain per cycle beta | 0.273 | 0.125 | 0.295 | 0.440 |
-| loop phase margin (deg) | 82.2 | 86.4 | 81.5 | 77.3 |
-| PFD reset pulse, narrowest (ps) | 280 | 425 | 462 | 201 |
-| PFD reset pulse, widest (ps) | 288 | 429 | 469 | 204 |
+| conversion error, 4 intervals x 2 phases (LSB) | -0.52 to 0.48 | -0.32 to 0.68 | -0.52 to 0.68 | -0.76 to 0.68 |
+| static phase error from reset (ps) | -9.53 | 34.2 | 42.7 | -31.2 |
+| lock time from EN (ns) | 316 | 526 | 267 | 236 |
+| phase error from the slow end, reset off (ps) | -6.87 | 37.2 | 37.6 | -29.3 |
+| phase error from the slow end, 5 mismatch samples (ps) | -55.8 to 21.3 | | | |
+| locked VCTRL (V) | 0.858 | 0.899 | 0.906 | 0.863 |
+| loop gain per cycle beta | 0.298 | 0.142 | 0.318 | 0.461 |
+| loop phase margin (deg) | 81.4 | 85.9 | 80.9 | 76.7 |
+| PFD reset pulse, narrowest (ps) | 280 | 425 | 464 | 201 |
+| PFD reset pulse, widest (ps) | 286 | 429 | 471 | 204 |
 | pump up/down mismatch, 0.35 V from either rail (%) | -2.33 | -2.63 | -2.50 | -1.79 |
 | pump amplifier phase margin, worst (deg) | 86.5 | 86.7 | 94.4 | 85.2 |
-| line slow end (ns) | 9.34 | 8.60 | 8.83 | 10.98 |
-| line fast end (ns) | 2.28 | 3.54 | 2.79 | 1.52 |
-| line gain at lock (ns/V) | 12.7 | 6.59 | 13.3 | 18.5 |
-| line stage rise minus fall (ps) | -10.1 | -23.2 | 28.8 | -5.5 |
-| drawn core stage rise minus fall, `core` (ps) | -8.36 | -22.2 | 28.7 | -3.97 |
-| transistor supply current (uA) | 318 | 291 | 283 | 364 |
+| line slow end (ns) | 10.42 | 9.86 | 10.31 | 11.98 |
+| line fast end (ns) | 2.23 | 3.46 | 2.75 | 1.49 |
+| line gain at lock (ns/V) | 14.4 | 7.64 | 14.9 | 20.4 |
+| line stage rise minus fall (ps) | -12.3 | -24.5 | 21.7 | -3.95 |
+| drawn core stage rise minus fall, `core` (ps) | -8.99 | -22.3 | 22.8 | -0.51 |
+| transistor supply current (uA) | 332 | 307 | 300 | 376 |
 | ring start-up, worst state (ns) | 11.0 | 12.7 | 4.17 | 9.65 |
 | ring base frequency (MHz) | 116 | 104 | 108 | 127 |
 | calibration time (us) | 143 | 159 | 154 | 131 |
-| last-tap jitter estimate (ps rms) | 12.7 | 10.8 | 13.2 | 13.2 |
-| drawn core stage spread (%) | 0.572 | 0.591 | 0.285 | 1.035 |
+| last-tap jitter estimate (ps rms) | 11.5 | no value (see below) | 11.2 | 11.5 |
+| drawn core stage spread (%) | 0.504 | 0.572 | 0.312 | 0.882 |
 
-The calibration-time row (10 samples at each corner) reached 170.5 us at ss_hot sample 1. The
-planted faults pfd_a_swapped (loop free run ends -2640 ps from lock at tt, no margin) and
-ring_starved were caught, and tap_dummy_load in `dl_core`. The capture bank's sampling offsets
-(`capture`, schematic, no row) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at
-ff_hot_low from `make crossings`.
+The calibration-time row (10 samples at each corner) reached 175.4 us at ss_cold sample 2. The
+planted faults pfd_a_swapped (no margin at any corner) and ring_starved (343 to 645 us) were
+caught, and tap_dummy_load in `dl_core` (stage spread 8.8 to 12.5%). `jitter` at ss_hot gave no
+value in that run: its secant search met the same delay twice and divided by zero. The search
+(and the same one in `line` and `core`) now keeps the voltage in that case, which leaves every
+other step as it was: `jitter` alone at ss_hot then gave 10.24 ps rms, and at tt the CI run's
+11.47 ps (signoff sim, 2026-12-23). The capture bank's sampling offsets (`capture`, schematic,
+no row) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at ff_hot_low from `make
+crossings`.
 
-The transistor current is over the 280 uA budget before the logic's share is added (see the
-design notes). The drawn core is 2463.6 um2, DRC clean and LVS matched (199 devices).
+The transistor current is over the 280 uA budget before the logic's share is added; the line's
+new n-side bias branch added about 14 uA at tt (332 against 318 before; see the design notes).
+The drawn core is 2981.2 um2, DRC clean and LVS matched (202 devices).
 
 ### Run time
 
-`.ci/run` of d692b25 took 51.7 minutes of wall time, and its simulations 399 CPU minutes (365
-for `legtdc`, 34 for `dl_core`), against the 45 minutes this stage is held to; the run of ae0d092,
-the same simulations, took 58.5 minutes and 450 CPU minutes on the same machine. Each bench's longest run per
-corner in the run of d692b25, in minutes, with the two configurations side by side on eight cores:
+`.ci/run` of d350629 took 57.7 minutes of wall time, and its simulations 456 CPU minutes (417
+for `legtdc`, 39 for `dl_core`), against the 45 minutes this stage is held to. Each bench's
+longest run per corner, in minutes, with the two configurations side by side on eight cores:
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| top | 27.2 | 21.2 | 25.4 | 36.1 |
-| lock (tt: 1 + 5 samples, 100.2 in all) | 20.1 | 16.8 | 18.9 | 26.1 |
-| loop | 6.7 | 5.4 | 6.1 | 8.6 |
-| line | 4.5 | 4.3 | 4.5 | 4.7 |
-| ring (11 runs each) | 0.2 | 0.2 | 0.3 | 0.3 |
-| jitter | 0.3 | 0.3 | 0.3 | 0.3 |
+| top | 31.9 | 24.7 | 30.0 | 41.8 |
+| lock (tt: 1 + 5 samples, 117.9 in all) | 23.2 | 18.3 | 22.9 | 30.5 |
+| loop | 7.4 | 6.1 | 8.5 | 10.8 |
+| line | 5.1 | 4.7 | 4.6 | 5.0 |
+| ring (11 runs each) | 0.2 | 0.4 | 0.3 | 0.4 |
+| jitter | 0.4 | 0.5 | 0.4 | 0.5 |
 | amps | 0.1 | 0.1 | 0.1 | 0.1 |
-| core (`dl_core`) | 4.5 | 4.1 | 4.3 | 4.9 |
+| core (`dl_core`) | 5.5 | 4.6 | 5.2 | 5.5 |
 
-The planted faults add 4 loop runs (5.8 to 8.9 minutes), 40 ring runs and 4 core runs; they run
-after the rows, 9 minutes of the wall time. `python3 -m legtdc.runtimes FOLDER` prints this table
+The planted faults add 4 loop runs (4.8 to 7.9 minutes), 40 ring runs and 4 core runs (3.9 to
+5.0 minutes); they run after the rows. `python3 -m legtdc.runtimes FOLDER` prints this table
 from a run folder.
 
 ### Crossings
 
+`make crossings` was not rerun after the line's bias mirror changed (commit 4c817c8).
 `make crossings` (2026-12-23, outside CI, commit e56e27d: before the bias halves went into the
 schematic and the ring bench took NBIAS from the bias cell; extracted core where the line is in
 the bench, schematic elsewhere) gave:

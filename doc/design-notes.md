@@ -85,7 +85,9 @@ the buffer and inverter, the next stage's gates and their own drains. They grew 
 had to hold 4.0 ns at ss_cold with the route on (above), and the bias branches carry one 7.5th of
 the starving current. Each pump keeps about 25 uA of static current in its reference and its
 two-stage amplifier (second stage sunk by four units), which the phase margin of `amps` was
-sized on. The levers, none taken yet: a larger starver-to-diode ratio (halves the bias), fewer
+sized on. The n path that the bias got for mismatch (Bias mirror rebuilt for mismatch) is a third branch:
+`top` at tt gave 332.0 uA in the CI run of d350629. The levers, none taken yet: a larger
+starver-to-diode ratio (halves the bias, but a smaller diode spreads the slow end again), fewer
 units in the pump amplifier's second stage with `amps` rerun, and a shorter tap route once the
 capture banks are placed.
 
@@ -350,6 +352,16 @@ minutes, `top` at ff_cold 40.6 against 36.1. With eight runs side by side each r
 `lock` (one 3 us run at each corner plus five samples at tt, about 22 CPU minutes each at tt)
 and `top` (1.1 us of the whole converter) are most of the time, and both lengths are set by the
 rows they carry. The line rows now run `line` in CI too, 4.4 minutes a corner at tt alone.
+
+The CI run of d350629 (the new bias, one more [[cell]] device set in the core) took 57.7 minutes
+and 456 CPU minutes: `top` 128 (41.8 at ff_cold), `lock` 190 (117.9 for the six runs at tt), the
+fault runs 52.
+
+**Secant search divided by zero.** In that run `jitter` at ss_hot gave no value: its first
+guess already gave 312.4 ps, the search came back to the same voltage, and the next step divided
+by the difference of two equal delays. `jitter`, `line` and `core` now add 1e-18 to that
+difference only when it is exactly zero, so every other step is unchanged (`jitter` at tt gave
+the CI run's 11.47 ps again).
 
 **REF loaded differently in each bench.** `lock` and `loop` hung four flop clock pins on REFB and
 `top` none. REF's next stage is the kit clock gate in front of tdc_digital, so all three benches
