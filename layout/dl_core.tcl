@@ -246,7 +246,8 @@ set bus(VCTRL) 6.6
 set bus(VN) 7.4
 set bus(VP) 8.2
 set bus(VQ) 9.0
-# the n path starts 1.34 um clear of the VP decoupling MIM, which its VQ bus passes under
+# the n path starts far enough right that its VQ bus keeps the kit's 1.34 um from the VP
+# decoupling MIM to unrelated metal3
 set xn [expr {$xb + 22.6}]
 set xe [expr {$xn + 16.2}]
 foreach net {IBIAS NBIAS VCTRL VN VP} {

@@ -34,7 +34,10 @@ line (`top`, `lock`, `loop`, `line`, `amps`, `core`); the other blocks are schem
 NBIAS from the bias leaf and `jitter` runs on the leaf cells. Codes are before calibration, and
 the model is not built. That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF OPEN for
 `legtdc`: every row that was measured is met, except the stretch row jitter, and every row that
-failed has no bench or figure yet and is in `signoff/pending`.
+failed has no bench or figure yet and is in `signoff/pending`. A second `.ci/run` on a clean
+clone of 7a76127 (the secant fix below, and the docs) gave the same verdicts and the same row
+values in both configurations, with `jitter` now measured at every corner (10.24 ps at ss_hot), in
+55.6 minutes and 447 CPU minutes.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -59,7 +62,7 @@ failed has no bench or figure yet and is in `signoff/pending`.
 | ring start-up, worst state (ns) | 11.0 | 12.7 | 4.17 | 9.65 |
 | ring base frequency (MHz) | 116 | 104 | 108 | 127 |
 | calibration time (us) | 143 | 159 | 154 | 131 |
-| last-tap jitter estimate (ps rms) | 11.5 | no value (see below) | 11.2 | 11.5 |
+| last-tap jitter estimate (ps rms) | 11.5 | 10.2 (run of 7a76127) | 11.2 | 11.5 |
 | drawn core stage spread (%) | 0.504 | 0.572 | 0.312 | 0.882 |
 
 The calibration-time row (10 samples at each corner) reached 175.4 us at ss_cold sample 2. The

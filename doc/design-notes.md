@@ -260,6 +260,8 @@ The next step is the bias mirror at 16 times the area or more: longer diodes at 
 keep the current (with a systematic ratio error from the length, to be checked over the
 corners), or diodes at the stage's size with 7.5 times the bias current, which the supply budget
 does not have. Both change the drawn core, so they wait for the next pass on the layout.
+Neither was taken in the end: the n side got its own path instead (Bias mirror rebuilt for
+mismatch, below).
 
 **Bias mirror rebuilt for mismatch.** The kit's threshold mismatch is 3.36 mV um for nfet_01v8 and
 10.89 mV um for pfet_01v8_lvt over the square root of W L mult, times a small-device factor (2.6 for
@@ -353,7 +355,7 @@ minutes, `top` at ff_cold 40.6 against 36.1. With eight runs side by side each r
 and `top` (1.1 us of the whole converter) are most of the time, and both lengths are set by the
 rows they carry. The line rows now run `line` in CI too, 4.4 minutes a corner at tt alone.
 
-The CI run of d350629 (the new bias, one more [[cell]] device set in the core) took 57.7 minutes
+The CI run of d350629 (with the new bias; LVS counts 202 devices in the core against 199) took 57.7 minutes
 and 456 CPU minutes: `top` 128 (41.8 at ff_cold), `lock` 190 (117.9 for the six runs at tt), the
 fault runs 52.
 
