@@ -175,7 +175,7 @@ RATIO_SWEEP := build/ratio-sweep
 cases:
 	$(PYTHON) -m legtdc.cases tests/cases
 
-ratio-sweep: all
+ratio-sweep: build/setup.stamp netlists layout
 	@mkdir -p $(RATIO_SWEEP)
 	signoff sim -j 2 signoff/legtdc.toml ring model --corner tt --samples 0 --out $(RATIO_SWEEP)/sim \
 	  > $(RATIO_SWEEP)/sim.log 2>&1 || { tail $(RATIO_SWEEP)/sim.log; exit 1; }

@@ -1,8 +1,10 @@
 """Wall time of every simulation in a signoff run folder: `python3 -m legtdc.runtimes FOLDER`.
 
 Each run of a deck has its own folder holding run.sp, written when the run starts, and run.log
-and post.log, written until it ends; a run's wall time is the last of those minus run.sp's. Every
-ngspice run uses one thread, so the sum of the wall times is the run's CPU time in simulation.
+and post.log, written until it ends; a run's wall time is the last of those minus run.sp's. A
+command bench's run goes from its command.log.cmd to its command.log. Every ngspice run uses one
+thread, so the sum of the wall times is the run's CPU time in simulation (the logic bench runs
+two Icarus processes side by side, a few seconds).
 Prints one line per bench and corner (the samples of a corner summed, their count and longest
 run beside), then the sum.
 """
@@ -16,13 +18,17 @@ def run_times(root):
     """(group, bench, corner) -> list of wall seconds, for every run folder below root."""
     runs = defaultdict(list)
     for folder, _, files in os.walk(root):
-        if "run.sp" not in files:
+        if "run.sp" in files:
+            start = os.path.getmtime(os.path.join(folder, "run.sp"))
+            ends = [os.path.getmtime(os.path.join(folder, name))
+                    for name in ("run.log", "post.log") if name in files]
+        elif "command.log.cmd" in files:
+            start = os.path.getmtime(os.path.join(folder, "command.log.cmd"))
+            ends = [os.path.getmtime(os.path.join(folder, name)) for name in ("command.log",) if name in files]
+        else:
             continue
-        start = os.path.getmtime(os.path.join(folder, "run.sp"))
-        ends = [os.path.getmtime(os.path.join(folder, name))
-                for name in ("run.log", "post.log") if name in files]
         if not ends:
-            raise ValueError(f"{folder} has run.sp but no log")
+            raise ValueError(f"{folder} has a run but no log")
         parts = os.path.relpath(folder, root).split(os.sep)
         if len(parts) < 2:
             raise ValueError(f"{folder} is not BENCH/CORNER under {root}")
