@@ -12,8 +12,10 @@
 * 0.075 ns after it (9.3 ns, codes 1 and 0), each pairing codes of opposite data sense.
 .param phase_a=6.78n phase_b=6.57n
 
-* The first START comes 560 ns after EN, after lock at every corner. STARTs follow 65 ns apart,
-* and at least 52 ns after the previous STOP, so that tdc_digital takes each of them.
+* The first START comes 560 ns after EN, after lock at every corner. STARTs follow 60 ns apart
+* (80 ns after the first 27.6 ns one), whole REF periods, so that each phase keeps its place
+* against tap0. Each comes at least 50.5 ns after the previous STOP, past the 4 to 5 periods from
+* which tdc_digital always takes a START (make holdoff).
 .param enable=10n first=570n
 
 * supply, measured
@@ -32,23 +34,23 @@ ren en_src en 50
 * each interval at both start phases
 vstart start_src 0 pwl(0 0
 + {first+phase_a-0.1n} 0 {first+phase_a+0.1n} {vdd} {first+phase_a+2.9n} {vdd} {first+phase_a+3.1n} 0
-+ {first+65n+phase_b-0.1n} 0 {first+65n+phase_b+0.1n} {vdd} {first+65n+phase_b+2.9n} {vdd} {first+65n+phase_b+3.1n} 0
-+ {first+130n+phase_a-0.1n} 0 {first+130n+phase_a+0.1n} {vdd} {first+130n+phase_a+2.9n} {vdd} {first+130n+phase_a+3.1n} 0
-+ {first+195n+phase_b-0.1n} 0 {first+195n+phase_b+0.1n} {vdd} {first+195n+phase_b+2.9n} {vdd} {first+195n+phase_b+3.1n} 0
-+ {first+260n+phase_a-0.1n} 0 {first+260n+phase_a+0.1n} {vdd} {first+260n+phase_a+2.9n} {vdd} {first+260n+phase_a+3.1n} 0
-+ {first+325n+phase_b-0.1n} 0 {first+325n+phase_b+0.1n} {vdd} {first+325n+phase_b+2.9n} {vdd} {first+325n+phase_b+3.1n} 0
-+ {first+390n+phase_a-0.1n} 0 {first+390n+phase_a+0.1n} {vdd} {first+390n+phase_a+2.9n} {vdd} {first+390n+phase_a+3.1n} 0
-+ {first+470n+phase_b-0.1n} 0 {first+470n+phase_b+0.1n} {vdd} {first+470n+phase_b+2.9n} {vdd} {first+470n+phase_b+3.1n} 0)
++ {first+60n+phase_b-0.1n} 0 {first+60n+phase_b+0.1n} {vdd} {first+60n+phase_b+2.9n} {vdd} {first+60n+phase_b+3.1n} 0
++ {first+120n+phase_a-0.1n} 0 {first+120n+phase_a+0.1n} {vdd} {first+120n+phase_a+2.9n} {vdd} {first+120n+phase_a+3.1n} 0
++ {first+180n+phase_b-0.1n} 0 {first+180n+phase_b+0.1n} {vdd} {first+180n+phase_b+2.9n} {vdd} {first+180n+phase_b+3.1n} 0
++ {first+240n+phase_a-0.1n} 0 {first+240n+phase_a+0.1n} {vdd} {first+240n+phase_a+2.9n} {vdd} {first+240n+phase_a+3.1n} 0
++ {first+300n+phase_b-0.1n} 0 {first+300n+phase_b+0.1n} {vdd} {first+300n+phase_b+2.9n} {vdd} {first+300n+phase_b+3.1n} 0
++ {first+360n+phase_a-0.1n} 0 {first+360n+phase_a+0.1n} {vdd} {first+360n+phase_a+2.9n} {vdd} {first+360n+phase_a+3.1n} 0
++ {first+440n+phase_b-0.1n} 0 {first+440n+phase_b+0.1n} {vdd} {first+440n+phase_b+2.9n} {vdd} {first+440n+phase_b+3.1n} 0)
 rstart start_src start 50
 vstop stop_src 0 pwl(0 0
 + {first+phase_a+1.1n-0.1n} 0 {first+phase_a+1.1n+0.1n} {vdd} {first+phase_a+1.1n+2.9n} {vdd} {first+phase_a+1.1n+3.1n} 0
-+ {first+65n+phase_b+1.1n-0.1n} 0 {first+65n+phase_b+1.1n+0.1n} {vdd} {first+65n+phase_b+1.1n+2.9n} {vdd} {first+65n+phase_b+1.1n+3.1n} 0
-+ {first+130n+phase_a+4.7n-0.1n} 0 {first+130n+phase_a+4.7n+0.1n} {vdd} {first+130n+phase_a+4.7n+2.9n} {vdd} {first+130n+phase_a+4.7n+3.1n} 0
-+ {first+195n+phase_b+4.7n-0.1n} 0 {first+195n+phase_b+4.7n+0.1n} {vdd} {first+195n+phase_b+4.7n+2.9n} {vdd} {first+195n+phase_b+4.7n+3.1n} 0
-+ {first+260n+phase_a+9.3n-0.1n} 0 {first+260n+phase_a+9.3n+0.1n} {vdd} {first+260n+phase_a+9.3n+2.9n} {vdd} {first+260n+phase_a+9.3n+3.1n} 0
-+ {first+325n+phase_b+9.3n-0.1n} 0 {first+325n+phase_b+9.3n+0.1n} {vdd} {first+325n+phase_b+9.3n+2.9n} {vdd} {first+325n+phase_b+9.3n+3.1n} 0
-+ {first+390n+phase_a+27.6n-0.1n} 0 {first+390n+phase_a+27.6n+0.1n} {vdd} {first+390n+phase_a+27.6n+2.9n} {vdd} {first+390n+phase_a+27.6n+3.1n} 0
-+ {first+470n+phase_b+27.6n-0.1n} 0 {first+470n+phase_b+27.6n+0.1n} {vdd} {first+470n+phase_b+27.6n+2.9n} {vdd} {first+470n+phase_b+27.6n+3.1n} 0)
++ {first+60n+phase_b+1.1n-0.1n} 0 {first+60n+phase_b+1.1n+0.1n} {vdd} {first+60n+phase_b+1.1n+2.9n} {vdd} {first+60n+phase_b+1.1n+3.1n} 0
++ {first+120n+phase_a+4.7n-0.1n} 0 {first+120n+phase_a+4.7n+0.1n} {vdd} {first+120n+phase_a+4.7n+2.9n} {vdd} {first+120n+phase_a+4.7n+3.1n} 0
++ {first+180n+phase_b+4.7n-0.1n} 0 {first+180n+phase_b+4.7n+0.1n} {vdd} {first+180n+phase_b+4.7n+2.9n} {vdd} {first+180n+phase_b+4.7n+3.1n} 0
++ {first+240n+phase_a+9.3n-0.1n} 0 {first+240n+phase_a+9.3n+0.1n} {vdd} {first+240n+phase_a+9.3n+2.9n} {vdd} {first+240n+phase_a+9.3n+3.1n} 0
++ {first+300n+phase_b+9.3n-0.1n} 0 {first+300n+phase_b+9.3n+0.1n} {vdd} {first+300n+phase_b+9.3n+2.9n} {vdd} {first+300n+phase_b+9.3n+3.1n} 0
++ {first+360n+phase_a+27.6n-0.1n} 0 {first+360n+phase_a+27.6n+0.1n} {vdd} {first+360n+phase_a+27.6n+2.9n} {vdd} {first+360n+phase_a+27.6n+3.1n} 0
++ {first+440n+phase_b+27.6n-0.1n} 0 {first+440n+phase_b+27.6n+0.1n} {vdd} {first+440n+phase_b+27.6n+2.9n} {vdd} {first+440n+phase_b+27.6n+3.1n} 0)
 rstop stop_src stop 50
 
 * Copies of the receiver and a START bank for the model, run during lock. Each START edge of
@@ -188,7 +190,7 @@ save v(vdd) i(vdd) en start stop valid ovf ready code0 code1 code2 code3 code4 c
 + xa.tap12 xa.tap13 xa.tap14 xa.tap15 xa.xdll.tap16 xa.xstart.ck0 xa.xstop.ck0
 + cstart cstop cstartck cstopck cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9 cd10 cd11 cd12 cd13 cd14 cd15
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 cq9 cq10 cq11 cq12 cq13 cq14 cq15
-tran 50p 1180n
+tran 50p 1150n
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vdd)

@@ -288,7 +288,9 @@ START phases that the benches do not use.
        the worst error before calibration; ``top``'s phases move to the pairings the model finds
        worst at tt, START and STOP codes of opposite data sense.
      - ``model`` (convert_worst_lsb at every corner and sample, no row); ``top`` (convert,
-       model_agreement) at 0.29 and 0.075 ns after tap0's rise.
+       model_agreement) at 0.29 and 0.075 ns after tap0's rise, on whole REF periods since the
+       CI run of 73e9bad put three phase-b STARTs half a period off (design notes, Slots that
+       moved the second START phase).
    * - X5
      - Truncating the table's edges costs up to 0.125 LSB, and one LFSR seed can carry the INL
        row by luck.

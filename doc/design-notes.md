@@ -631,9 +631,18 @@ after reset release and after the bench's last conversion. With the calibration 
 bank never leaves START, so the events are now armed at reset release and READY still marks the
 end of the lock wait (logic bench case `bypass_before_ready`). And the logic announces a result
 about 73 ns after its STOP, so STARTs 45 to 50 ns apart were held off and flagged, as they must
-be. The STARTs now come 65 ns apart and at least 52 ns after the previous STOP, the run is 1.18 us,
-and the post script pairs the k-th VALID with the k-th conversion, since a VALID can come after
+be. The STARTs then came 65 ns apart and at least 52 ns after the previous STOP, the run was 1.18
+us, and the post script pairs the k-th VALID with the k-th conversion, since a VALID can come after
 the next STOP. A missing, early or extra VALID voids every code of the run.
+
+**Slots that moved the second START phase.** The 65 ns slots are six and a half REF periods, so
+three of the four phase-b STARTs (1.1, 4.7 and 9.3 ns) came 5 ns, half a period, after the phase
+that the model had picked, and at the opposite data sense: the CI run of 73e9bad never put the
+9.3 ns conversion at the pairing the model finds worst at tt. The slots are now whole periods, 60
+ns apart and 80 ns after the first 27.6 ns conversion, and the run is 1.15 us. With them `top` at
+tt (extracted core, 2026-12-24, outside CI) reads code 31 for 9.3 ns at phase b, +1.24 LSB, which
+the model predicts exactly. The codes are 3, 4, 14, 15, 29, 31, 87 and 89 (1.1 ns at phase b
+reads 4 where the CI run read 3), and model minus transistor code is 0 or +1.
 
 **Sampling delays from the copy in `top`.** The copy of the receiver and a START bank in `top`
 brackets each sense's sampling delay from the START pin to 4 ps: 354.0 ps for rising and 230.0 ps
@@ -641,9 +650,11 @@ for falling data at tt, where `capture`'s bisection from the clock pin gives 348
 (both schematic, 2026-12-24). Its STOP side carries the two clock roots that STOPCK drives in the
 macro, so the two paths' difference is measured too (0.0 ps at nominal, where they are the same
 circuit). The copy runs during lock on its own supply, so the macro's current is read without it.
-It adds 37 kit cells to `top`. With it `top` at tt took 32.3 minutes for 1.11 us and later 38.5
-minutes for 1.18 us, one run each on a shared machine, against 31.9 minutes in the last CI run
-without it; the README gives the CI run's figure.
+It adds 37 kit cells to `top`, 518 transistors to the macro's 2,250. The same 1.18 us deck with
+and without the copy, run side by side at tt (2026-12-24, outside CI, three ngspice runs on the
+machine), took 36.0 and 27.2 minutes: the copy costs about a third of `top`'s time, as its share
+of the devices says (device evaluation is most of the time, below). The README gives the CI run's
+figures.
 
 **Calibration time of the model against the logic.** The model's first calibration time left out
 the sequencer's ring settling, its handshakes and mux changes and the ring side's pipeline, and
