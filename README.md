@@ -5,7 +5,9 @@ converter's power stage. It converts the time from a rising START edge to a risi
 steps of 312.5 ps, one thirty-second of a 100 MHz reference period, over 160 ns. The fine part
 comes from a delay-locked line of 16 current-starved inverters held at half a reference period;
 START and STOP each latch the 16 taps and a 4-bit count of whole periods into kit flip-flops. A
-ring oscillator drives a code-density calibration at start-up.
+ring oscillator drives a code-density calibration at start-up: the logic, `tdc_digital`, counts
+16384 dithered ring samples into 32 code counters and corrects each result with the code centres
+of that histogram.
 
 ```
             +--------+ REFG  +-----------------------------------+
@@ -22,8 +24,9 @@ ring oscillator drives a code-density calibration at start-up.
  TAP0,T16 ->| pfd_a, pfd_b |------+                                        | 2 x (16 + 8) bits
             +--------------+                                               v
             +------+ RING                                        +------------------+
- IBIAS ---->| ring |-------------------> cal mux                 | tdc_readout (SV) |--> CODE, VALID, OVF
-            +------+                                             +------------------+
+ IBIAS ---->| ring |-------------------> cal mux                 | tdc_digital (SV) |--> CODE, CAL_CODE, VALID,
+            +------+ <-- RING_EN, DITHER, TRIM, CAL -------------|                  |    READY, CAL_ERR, OVF
+                                                                 +------------------+
 ```
 
 ## Results
@@ -162,12 +165,15 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 ## Set-up
 
 The project needs `signoff` (the sign-off command installed on the design machines), ngspice 45
-with XSPICE and the Icarus `d_cosim` plug-in, xschem, Magic, Icarus Verilog, GNU make and the
-sky130A kit under `PDK_ROOT`. `make setup` installs what the project imports itself (make, patch
+with XSPICE and the Icarus `d_cosim` plug-in, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
+the stock OpenROAD flow scripts under `FLOW_HOME`, KLayout's Python module for the pictures, GNU
+make and the sky130A kit under `PDK_ROOT`. `make setup` installs what the project imports itself (make, patch
 and rsync from Debian, numpy, scipy, pytest and matplotlib from PyPI) and checks that the tools
 are on the path; `make` and `make check` run it first.
 
-Run the whole-circuit bench at the typical corner:
+`make` builds the netlists, the drawn core, the RTL views and the routed `tdc_digital` with its
+current estimate (the flow takes about 7 minutes on 8 cores, `NUM_CORES` sets its threads). Run the
+whole-circuit bench at the typical corner:
 
     make && signoff sim signoff/legtdc.toml top --corner tt
 
@@ -180,7 +186,10 @@ The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is signe
 
 Two runs stay outside CI because they take about an hour of all eight cores each:
 `make -j6 crossings` and `make -j2 lock-mismatch SIGNOFF_JOBS=3`. Each writes its logs under
-`build/`.
+`build/`. Three shorter ones stay outside CI too: `make ratio-sweep` (the ring frequency swept
+through the model against the ratio guard's windows, about two minutes), `make holdoff` (the
+logic's VALID latency and shortest STOP-to-START gap in Icarus, seconds) and `make cases`
+(rewrites the hand-made line cases in `tests/cases/`).
 
 ## Layout of the project
 
@@ -189,10 +198,11 @@ Two runs stay outside CI because they take about an hour of all eight cores each
 | `cells/` | xschem leaf cells |
 | `spice/` | SPICE levels above the leaves |
 | `layout/` | Magic script of the drawn delay-line core, and the script that draws its picture |
-| `rtl/` | SystemVerilog |
+| `rtl/` | SystemVerilog of `tdc_digital`, its ratio guard windows and its d_cosim view |
+| `flow/` | the stock OpenROAD flow's configuration, SDC and script for `tdc_digital` |
 | `benches/` | ngspice decks |
-| `legtdc/` | Python measurements, post scripts and generators, with `tests/` |
-| `tests/` | RTL testbench, planted faults, test inputs |
+| `legtdc/` | the model, Python measurements, bench scripts and generators, with `tests/` |
+| `tests/` | RTL testbenches, planted faults, test inputs (`tests/cases/`) |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `crossings/` | the configurations of `make crossings` |
-| `doc/` | design review, design notes, plots |
+| `doc/` | design review, design notes, plots and layout pictures |
