@@ -84,16 +84,29 @@ test: all
 	$(PYTHON) -m pytest -q legtdc/tests
 
 # every configuration in signoff/, side by side and each to the end (their logs are printed in
-# turn); a failing verdict of any of them fails the target
-signoff: all
+# turn); a failing verdict of any of them fails the target. The configurations in EARLY_CONFIGS
+# read only the netlists and the drawn core, so they start on EARLY_JOBS cores while the logic
+# and its flow are built (the flow keeps about four cores busy); the others start after.
+EARLY_CONFIGS := signoff/dl_core.toml
+EARLY_JOBS ?= 4
+define run_signoff
 	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	start() { jobs=$$1; shift; for config in "$$@"; do name=$$(basename $$config .toml); \
+	  signoff run $$jobs $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; }; \
+	start "-j $(EARLY_JOBS)" $(filter $(EARLY_CONFIGS),$(CONFIGS)); \
+	if $(MAKE) --no-print-directory $(1); then start "" $(filter-out $(EARLY_CONFIGS),$(CONFIGS)); \
+	else status=1; fi; \
 	for entry in $$pids; do pid=$${entry%%:*}; name=$${entry#*:}; \
 	  wait $$pid || status=1; cat build/logs/signoff-$$name.log; done; \
 	echo "pending:"; sed 's/^/  /' signoff/pending; exit $$status
+endef
 
-check: build/setup.stamp test signoff
+signoff: build/setup.stamp netlists layout
+	$(call run_signoff,all)
+
+# the build, the tests and the whole sign-off, as CI runs them
+check: build/setup.stamp netlists layout
+	$(call run_signoff,test)
 
 # tdc_digital through the kit's stock OpenROAD flow, and its current at typical in the locked,
 # converting state. The flow and top benches only read what this leaves in build/flow.

@@ -17,11 +17,14 @@ ren en_source en 50
 
 xrx ref line_en refg refb vdd 0 ref_rx
 xsync en refb ck0b ck0n line_en rel_a rel_b cap_rstn rstn vdd 0 en_sync
-xdll refg rel_a rel_b cap_rstn ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap0b tap0n ck0b ck0n nbias vctrl vdd 0 dll
+xdll refg rel_a rel_b vdd ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap0b tap0n ck0b ck0n nbias vctrl vdd 0 dll
 
 * logic clock and reset loads, REF into the kit clock gate of tdc_digital
 xrefgate refb 0 0 0 vdd vdd refgclk sky130_fd_sc_hd__dlclkp_1
 crstn rstn 0 10f
+
+* the capacitor reset output, unused here, with the load of its input in dll
+ccap_rstn cap_rstn 0 2f
 
 * capture banks, clocks held low: each flop as its D-side load (build/cells/dfxtp_held.spice,
 * generated from the kit cell), the devices that a tap edge moves while the clock is low; the
@@ -48,6 +51,13 @@ xcap_15 tap15 0 0 vdd vdd dfxtp_held_pair
 cck0b ck0b 0 7.2f
 cck0n ck0n 0 7.2f
 
+* The free run starts with the capacitor reset off and VCTRL at 1.0 V, 90 to 140 mV above the
+* lock point at every corner (0.86 to 0.91 V), so the line starts 0.8 to 1.8 ns fast and the
+* loop must pull in; a loop that cannot (a pump pushing the wrong way) stays off lock. From
+* there the slowest corner (ss_hot, beta 0.14) is within 1 mV of lock by 0.35 us, where the
+* run from the capacitor's reset took 0.7 us.
+.ic v(vctrl)=1.0
+
 * control voltage can be forced through rforce, open while the loop runs free
 .param rforce_ohm=1e12 vforce_v=1
 rforce vctrl force {rforce_ohm}
@@ -73,11 +83,11 @@ set wr_vecnames
 save v(en) v(tap0) v(xdll.tap16) v(vctrl) v(xdll.xpfd_a.reset_n) v(xdll.xpfd_b.reset_n) i(vforce) v(force)
 + v(test_out) i(vtest_out)
 
-* free run from reset, locked point from its last 100 ns
-tran 50p 0.8u
+* free run, locked point from its last 100 ns
+tran 50p 0.5u
 wrdata loop_free.txt v(en) v(tap0) v(xdll.tap16) v(vctrl) v(xdll.xpfd_a.reset_n) v(xdll.xpfd_b.reset_n)
 let vlock = -1
-meas tran vlock avg v(vctrl) from=0.7u to=0.8u
+meas tran vlock avg v(vctrl) from=0.4u to=0.5u
 if vlock < 0
   echo loop bench failed, no locked control voltage
   quit 1
