@@ -2,6 +2,7 @@
 
 .include spice/dl_core.spice
 .include spice/tap_route.spice
+.include build/cells/dfxtp_held.spice
 
 .option klu
 .param vc=0
@@ -19,41 +20,26 @@ xcore in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap
 xroute tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0
 + tap_route
 
-* capture banks, clocks held low
-xcap1_0 0 tap0 0 0 vdd vdd qcap1_0 sky130_fd_sc_hd__dfxtp_1
-xcap2_0 0 tap0 0 0 vdd vdd qcap2_0 sky130_fd_sc_hd__dfxtp_1
-xcap1_1 0 tap1 0 0 vdd vdd qcap1_1 sky130_fd_sc_hd__dfxtp_1
-xcap2_1 0 tap1 0 0 vdd vdd qcap2_1 sky130_fd_sc_hd__dfxtp_1
-xcap1_2 0 tap2 0 0 vdd vdd qcap1_2 sky130_fd_sc_hd__dfxtp_1
-xcap2_2 0 tap2 0 0 vdd vdd qcap2_2 sky130_fd_sc_hd__dfxtp_1
-xcap1_3 0 tap3 0 0 vdd vdd qcap1_3 sky130_fd_sc_hd__dfxtp_1
-xcap2_3 0 tap3 0 0 vdd vdd qcap2_3 sky130_fd_sc_hd__dfxtp_1
-xcap1_4 0 tap4 0 0 vdd vdd qcap1_4 sky130_fd_sc_hd__dfxtp_1
-xcap2_4 0 tap4 0 0 vdd vdd qcap2_4 sky130_fd_sc_hd__dfxtp_1
-xcap1_5 0 tap5 0 0 vdd vdd qcap1_5 sky130_fd_sc_hd__dfxtp_1
-xcap2_5 0 tap5 0 0 vdd vdd qcap2_5 sky130_fd_sc_hd__dfxtp_1
-xcap1_6 0 tap6 0 0 vdd vdd qcap1_6 sky130_fd_sc_hd__dfxtp_1
-xcap2_6 0 tap6 0 0 vdd vdd qcap2_6 sky130_fd_sc_hd__dfxtp_1
-xcap1_7 0 tap7 0 0 vdd vdd qcap1_7 sky130_fd_sc_hd__dfxtp_1
-xcap2_7 0 tap7 0 0 vdd vdd qcap2_7 sky130_fd_sc_hd__dfxtp_1
-xcap1_8 0 tap8 0 0 vdd vdd qcap1_8 sky130_fd_sc_hd__dfxtp_1
-xcap2_8 0 tap8 0 0 vdd vdd qcap2_8 sky130_fd_sc_hd__dfxtp_1
-xcap1_9 0 tap9 0 0 vdd vdd qcap1_9 sky130_fd_sc_hd__dfxtp_1
-xcap2_9 0 tap9 0 0 vdd vdd qcap2_9 sky130_fd_sc_hd__dfxtp_1
-xcap1_10 0 tap10 0 0 vdd vdd qcap1_10 sky130_fd_sc_hd__dfxtp_1
-xcap2_10 0 tap10 0 0 vdd vdd qcap2_10 sky130_fd_sc_hd__dfxtp_1
-xcap1_11 0 tap11 0 0 vdd vdd qcap1_11 sky130_fd_sc_hd__dfxtp_1
-xcap2_11 0 tap11 0 0 vdd vdd qcap2_11 sky130_fd_sc_hd__dfxtp_1
-xcap1_12 0 tap12 0 0 vdd vdd qcap1_12 sky130_fd_sc_hd__dfxtp_1
-xcap2_12 0 tap12 0 0 vdd vdd qcap2_12 sky130_fd_sc_hd__dfxtp_1
-xcap1_13 0 tap13 0 0 vdd vdd qcap1_13 sky130_fd_sc_hd__dfxtp_1
-xcap2_13 0 tap13 0 0 vdd vdd qcap2_13 sky130_fd_sc_hd__dfxtp_1
-xcap1_14 0 tap14 0 0 vdd vdd qcap1_14 sky130_fd_sc_hd__dfxtp_1
-xcap2_14 0 tap14 0 0 vdd vdd qcap2_14 sky130_fd_sc_hd__dfxtp_1
-xcap1_15 0 tap15 0 0 vdd vdd qcap1_15 sky130_fd_sc_hd__dfxtp_1
-xcap2_15 0 tap15 0 0 vdd vdd qcap2_15 sky130_fd_sc_hd__dfxtp_1
-xcap1_16 0 tap16 0 0 vdd vdd qcap1_16 sky130_fd_sc_hd__dfxtp_1
-xcap2_16 0 tap16 0 0 vdd vdd qcap2_16 sky130_fd_sc_hd__dfxtp_1
+* capture banks, clocks held low: each flop as its D-side load (build/cells/dfxtp_held.spice,
+* generated from the kit cell), the devices that a tap edge moves while the clock is low; the
+* two banks' flops on a tap as one doubled instance, as in the lock and loop decks
+xcap_0 tap0 0 0 vdd vdd dfxtp_held_pair
+xcap_1 tap1 0 0 vdd vdd dfxtp_held_pair
+xcap_2 tap2 0 0 vdd vdd dfxtp_held_pair
+xcap_3 tap3 0 0 vdd vdd dfxtp_held_pair
+xcap_4 tap4 0 0 vdd vdd dfxtp_held_pair
+xcap_5 tap5 0 0 vdd vdd dfxtp_held_pair
+xcap_6 tap6 0 0 vdd vdd dfxtp_held_pair
+xcap_7 tap7 0 0 vdd vdd dfxtp_held_pair
+xcap_8 tap8 0 0 vdd vdd dfxtp_held_pair
+xcap_9 tap9 0 0 vdd vdd dfxtp_held_pair
+xcap_10 tap10 0 0 vdd vdd dfxtp_held_pair
+xcap_11 tap11 0 0 vdd vdd dfxtp_held_pair
+xcap_12 tap12 0 0 vdd vdd dfxtp_held_pair
+xcap_13 tap13 0 0 vdd vdd dfxtp_held_pair
+xcap_14 tap14 0 0 vdd vdd dfxtp_held_pair
+xcap_15 tap15 0 0 vdd vdd dfxtp_held_pair
+xcap_16 tap16 0 0 vdd vdd dfxtp_held_pair
 
 * counter and en_sync clocks behind the tap0 buffers
 xclk_tap0b_0 ck0b 0 0 0 vdd vdd qclk_tap0b_0 sky130_fd_sc_hd__dfxtp_1

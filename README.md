@@ -181,6 +181,9 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
+It starts `dl_core`'s sign-off on four cores as soon as the netlists and the drawn core are built,
+builds the logic and its flow beside it, runs the tests, and then starts `legtdc`'s sign-off.
+
 The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
