@@ -174,7 +174,9 @@ orders that follow added W1 to W6.
      - serious
      - KLU in every transient deck, a shorter ``top`` timeline, faults on short benches, each
        bench's wall time from the CI run in the README.
-     - The CI run's wall time and CPU minutes, recorded in the README.
+     - The CI run's wall time and CPU minutes, recorded in the README. The pump fault reruns one
+       ``loop`` run at tt (``loop_gain_typical``) instead of four; design notes, CI time with the
+       model, the logic and the flow.
    * - V9
      - A 2.3 ns interval read 6 codes at tt where the line's tap edges between the banks' clock
        pins count 7: the banks sample away from their clock pins by different amounts for rising

@@ -31,77 +31,113 @@ of that histogram.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit d350629 (2026-12-23, 8
-cores, 57.7 minutes). The delay-line core is drawn and extracted in every bench that holds the
-line (`top`, `lock`, `loop`, `line`, `amps`, `core`); the other blocks are schematics, `ring` takes
-NBIAS from the bias leaf and `jitter` runs on the leaf cells. Codes are before calibration, and
-the model is not built. That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF OPEN for
-`legtdc`: every row that was measured is met, except the stretch row jitter, and every row that
-failed has no bench or figure yet and is in `signoff/pending`. A second `.ci/run` on a clean
-clone of 7a76127 (the secant fix below, and the docs) gave the same verdicts and the same row
-values in both configurations, with `jitter` now measured at every corner (10.24 ps at ss_hot), in
-55.6 minutes and 447 CPU minutes.
+The figures below come from one `.ci/run` on a clean clone of commit a9eddfe (2026-12-24, 8 cores,
+67.0 minutes). That run ended in SIGNOFF PASS for `dl_core` and SIGNOFF OPEN for `legtdc`: 25 of
+its 26 rows are met, the stretch rows `dnl_raw` and `jitter` are missed and printed, and the one
+failing row, `supply_current`, is in `signoff/pending` with its reason. All four planted faults
+were caught: `pfd_a_swapped` by `loop_gain_typical` (beta 0.0022 at tt), `ring_starved` by
+`cal_time` (314 to 577 us), `encoder_off_by_one` by `logic_bench` (1415 failures) and, in
+`dl_core`, `tap_dummy_load` by `stage_spread` (8.8 to 12.5%). Each figure says where it comes
+from:
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
+- transistors: ngspice on the schematic blocks, with the delay-line core drawn and extracted in
+  every bench that holds the line (`top`, `lock`, `loop`, `line`, `amps`, `core`); `ring` takes
+  NBIAS from the bias leaf and `jitter` runs on the leaf cells; kit cells are their SPICE
+  netlists, except in `core`, where `dl_core`'s configuration takes the kit flops on the taps
+  from their extracted layout;
+- model: `legtdc/model.py` on the tap delays, sampling delays and ring frequencies that the
+  `model` bench simulates at each corner and mismatch sample (extracted core, schematic ring and
+  capture bank);
+- logic: `tdc_digital`'s RTL in Icarus;
+- routed layout: `tdc_digital` through the stock OpenROAD flow.
+
+Codes are before calibration; `top` runs with the calibration bypassed.
+
+| figure (transistors) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| conversion error, 4 intervals x 2 phases (LSB) | -0.52 to 0.48 | -0.32 to 0.68 | -0.52 to 0.68 | -0.76 to 0.68 |
-| static phase error from reset (ps) | -9.53 | 34.2 | 42.7 | -31.2 |
+| conversion error, 4 intervals x 2 phases (LSB) | -1.32 to 1.24 | -0.52 to 0.24 | -0.52 to 0.24 | -0.52 to 1.24 |
+| model code minus transistor code, same 8 conversions (LSB) | 0 to 1 | 0 | -1 to 0 | -1 to 0 |
+| static phase error from reset (ps) | -9.04 | 33.8 | 40.4 | -29.9 |
 | lock time from EN (ns) | 316 | 526 | 267 | 236 |
 | phase error from the slow end, reset off (ps) | -6.87 | 37.2 | 37.6 | -29.3 |
 | phase error from the slow end, 5 mismatch samples (ps) | -55.8 to 21.3 | | | |
 | locked VCTRL (V) | 0.858 | 0.899 | 0.906 | 0.863 |
-| loop gain per cycle beta | 0.298 | 0.142 | 0.318 | 0.461 |
-| loop phase margin (deg) | 81.4 | 85.9 | 80.9 | 76.7 |
+| loop gain per cycle beta, free run from VCTRL 1.0 V | 0.297 | 0.142 | 0.322 | 0.459 |
+| loop phase margin (deg) | 81.5 | 85.9 | 80.7 | 76.7 |
 | PFD reset pulse, narrowest (ps) | 280 | 425 | 464 | 201 |
 | PFD reset pulse, widest (ps) | 286 | 429 | 471 | 204 |
 | pump up/down mismatch, 0.35 V from either rail (%) | -2.33 | -2.63 | -2.50 | -1.79 |
 | pump amplifier phase margin, worst (deg) | 86.5 | 86.7 | 94.4 | 85.2 |
 | line slow end (ns) | 10.42 | 9.86 | 10.31 | 11.98 |
 | line fast end (ns) | 2.23 | 3.46 | 2.75 | 1.49 |
-| line gain at lock (ns/V) | 14.4 | 7.64 | 14.9 | 20.4 |
-| line stage rise minus fall (ps) | -12.3 | -24.5 | 21.7 | -3.95 |
+| line gain at lock (ns/V) | 14.4 | 7.65 | 14.9 | 20.4 |
+| line stage rise minus fall (ps) | -12.3 | -24.5 | 21.7 | -3.99 |
 | drawn core stage rise minus fall, `core` (ps) | -8.99 | -22.3 | 22.8 | -0.51 |
-| transistor supply current (uA) | 332 | 307 | 300 | 376 |
+| drawn core stage spread (%) | 0.504 | 0.572 | 0.312 | 0.882 |
+| START pin to sampling, rising / falling data, copy in `top` (ps) | 354 / 230 | 518 / 402 | 558 / 402 | 286 / 154 |
+| transistor supply current, one conversion a microsecond (uA) | 332.3 | 307.2 | 300.4 | 376.6 |
 | ring start-up, worst state (ns) | 11.0 | 12.7 | 4.17 | 9.65 |
 | ring base frequency (MHz) | 116 | 104 | 108 | 127 |
-| calibration time (us) | 143 | 159 | 154 | 131 |
-| last-tap jitter estimate (ps rms) | 11.5 | 10.2 (run of 7a76127) | 11.2 | 11.5 |
-| drawn core stage spread (%) | 0.504 | 0.572 | 0.312 | 0.882 |
+| last-tap jitter estimate (ps rms) | 11.5 | 10.2 | 11.2 | 11.5 |
 
-The calibration-time row (10 samples at each corner) reached 175.4 us at ss_cold sample 2. The
-planted faults pfd_a_swapped (no margin at any corner) and ring_starved (343 to 645 us) were
-caught, and tap_dummy_load in `dl_core` (stage spread 8.8 to 12.5%). `jitter` at ss_hot gave no
-value in that run: its secant search met the same delay twice and divided by zero. The search
-(and the same one in `line` and `core`) now keeps the voltage in that case, which leaves every
-other step as it was: `jitter` alone at ss_hot then gave 10.24 ps rms, and at tt the CI run's
-11.47 ps (signoff sim, 2026-12-23). The capture bank's sampling offsets (`capture`, schematic,
-no row) are -84/-202 ps (rising/falling data) at tt and -77/-168 ps at ff_hot_low from `make
-crossings`.
+The model's figures, ten mismatch samples at each corner, each sample's DNL and INL after
+calibration the worst of eight LFSR seeds and phases. `convert_worst_lsb` is the worst conversion
+error before calibration over START swept through the 32 codes in quarter-LSB steps for each of
+the four intervals; it has no row, and `top`'s conversion error above is the transistors' figure at
+the two START phases the model finds worst at tt.
 
-The transistor current is over the 280 uA budget before the logic's share is added; the line's
-new n-side bias branch added about 14 uA at tt (332 against 318 before; see the design notes).
-The drawn core is 2981.2 um2, DRC clean and LVS matched (202 devices).
+| figure (model) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| DNL after calibration, worst (LSB) | 0.140 to 0.239 | 0.138 to 0.190 | 0.126 to 0.199 | 0.140 to 0.206 |
+| INL after calibration, worst (LSB) | 0.113 to 0.217 | 0.118 to 0.170 | 0.107 to 0.295 | 0.119 to 0.240 |
+| DNL before calibration (LSB) | 0.405 to 0.503 | 0.388 to 0.521 | 0.392 to 0.512 | 0.469 to 0.515 |
+| conversion error before calibration, START swept, `convert_worst_lsb` (LSB) | -1.32 to 1.48 | -1.32 to 1.48 | -1.52 to 1.48 | -1.32 to 1.48 |
+| calibration time, `ring` (us) | 134.2 to 158.5 | 151.4 to 159.3 | 145.4 to 163.8 | 113.3 to 150.5 |
+
+The logic bench (`tdc_digital`'s RTL in Icarus around the model) ran its 14 cases with no failure:
+1,954 checked results and 224 judged STOP-to-START pairs (two intervals, one to seven periods
+apart). Its reset test (20 checks) found no unknown output. `make holdoff` (Icarus, outside CI) gives 50
+ns as the shortest time from STOP to the next START that always converts, whatever the interval.
+The routed `tdc_digital` (4,753 cells, 55,637 um2) has no routing violation, setup slack 0.431 ns
+and hold slack 0.569 ns at the slow Liberty, 2.037 and 0.106 ns at the fast Liberty, each with a
+5% derate. Its power report at typical, with the activity of one conversion a microsecond after
+READY (17,246 of 17,254 pins annotated), gives 19.8 uA.
+
+The supply current row adds the two: 332.3 uA from the transistors at tt and 19.8 uA from the
+logic, 352.1 uA against 280 uA; the transistors alone are over the budget (see the design notes,
+Supply current). `make ratio-sweep` (model, tt, outside CI) finds the DNL after calibration over
+0.25 LSB at 35 of 1,841 ring frequencies spread over the band, by up to 0.03 LSB, and at 76.05 MHz
+below it; the 40 samples of the run above stay within 0.239 LSB. The drawn core is 2981.2 um2, DRC
+clean and LVS matched (202 devices).
 
 ### Run time
 
-`.ci/run` of d350629 took 57.7 minutes of wall time, and its simulations 456 CPU minutes (417
-for `legtdc`, 39 for `dl_core`), against the 45 minutes this stage is held to. Each bench's
-longest run per corner, in minutes, with the two configurations side by side on eight cores:
+`.ci/run` on a clean clone of a9eddfe (2026-12-24, eight cores) took 67.0 minutes of wall time
+and 481 CPU minutes by time(1) (user time): 8.5 minutes until `legtdc`'s sign-off started (the
+flow 477 s of it, with `dl_core`'s sign-off beside it), 53.3 minutes for `legtdc`'s rows and 5.2
+for its faults. c48d5dc's code took 55.6 minutes and 447 CPU minutes (the CI run of 7a76127), and
+the model, the logic and the flow were allowed 15 minutes and 80 CPU minutes more: this run took
+11.4 and 34 more. The CI runs of bbc3dfb (85.5 minutes, 525 CPU minutes) and 61f08ef (77.5, 533.5)
+were over it; the design notes (CI time with the model, the logic and the flow) say what changed.
+Each bench's longest run per corner, in minutes, with the runs side by side on the eight cores:
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| top | 31.9 | 24.7 | 30.0 | 41.8 |
-| lock (tt: 1 + 5 samples, 117.9 in all) | 23.2 | 18.3 | 22.9 | 30.5 |
-| loop | 7.4 | 6.1 | 8.5 | 10.8 |
-| line | 5.1 | 4.7 | 4.6 | 5.0 |
-| ring (11 runs each) | 0.2 | 0.4 | 0.3 | 0.4 |
-| jitter | 0.4 | 0.5 | 0.4 | 0.5 |
+| top | 39.2 | 31.0 | 36.1 | 51.0 |
+| lock (tt: 1 + 5 samples, 111.9 in all) | 21.1 | 16.8 | 20.3 | 27.3 |
+| loop | 4.7 | 4.0 | 5.2 | 7.0 |
+| line | 1.9 | 1.8 | 1.8 | 2.0 |
+| model (10 samples each; 8.9, 10.0, 11.2 and 12.1 in all) | 1.0 | 1.1 | 1.2 | 1.9 |
+| ring (11 runs each) | 0.3 | 0.3 | 0.2 | 0.3 |
+| jitter | 0.4 | 0.4 | 0.3 | 0.4 |
 | amps | 0.1 | 0.1 | 0.1 | 0.1 |
-| core (`dl_core`) | 5.5 | 4.6 | 5.2 | 5.5 |
+| core (`dl_core`) | 5.1 | 4.9 | 4.7 | 5.2 |
 
-The planted faults add 4 loop runs (4.8 to 7.9 minutes), 40 ring runs and 4 core runs (3.9 to
-5.0 minutes); they run after the rows. `python3 -m legtdc.runtimes FOLDER` prints this table
-from a run folder.
+`logic` (Icarus, no corner) took 0.2 minutes and `flow` (which reads what the build left in
+`build/flow`, no corner) 0.1. The planted faults add one `loop` run at tt (5.1 minutes), 40 ring
+runs, one `logic` run and 4 `core` runs (4.5 to 4.8 minutes); they run after the rows. The 165
+simulation runs' wall times sum to 469 minutes. `python3 -m legtdc.runtimes FOLDER` prints this
+table from a run folder.
 
 ### Crossings
 

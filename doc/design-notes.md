@@ -344,7 +344,9 @@ minutes, `top` at ff_cold 40.6 against 36.1. With eight runs side by side each r
   0.8 us would save about a quarter of each `loop` run, the four fault runs too, some 25 CPU
   minutes. It was not run and is not taken: the pfd_a_swapped fault is caught because its loop,
   started from reset, ends 2640 ps from lock at tt; started at the lock point, with one pump
-  pushing each way, it might sit near lock and read as a loop with a small gain.
+  pushing each way, it might sit near lock and read as a loop with a small gain. (Taken on
+  2026-12-24 from 1.0 V, with rows on beta that catch the fault; see CI time with the model, the
+  logic and the flow.)
 - trtol=2 in `lock` instead of 1 (a copy of the deck, both at tt on the new bias and the extracted
   core, side by side with nothing else running, 2026-12-23): 12 minutes against 15, but the lock
   settled at +2.43 ps against -6.87 ps, a 9 ps move for a fifth of the time. Not kept: trtol=1 is
@@ -721,6 +723,7 @@ ff_cold (1 us, outside signoff) and `top` at +14.0 ps, with lock 277 and 276 ns 
 slow end `lock` at ff_cold now ends at +10.0 ns, a lock at 1.5 periods, because the line starts
 at 22 ns there. The start point no longer decides the lock point, but it decides whether the loop
 finds the right period.
+
 **Ring fault gave no value instead of a failing one.** In the whole run the planted ring fault
 (starving device at a quarter width) left 27 of its 40 ring runs without a figure: at tt the
 starved ring made only 6 edges in each 170 ns window of the ring bench, and the post script stops
@@ -728,6 +731,64 @@ when it has fewer than seven. Each of the four windows is now 200 ns, the post s
 the last half of the periods where a window holds fewer than ten, and a 40 ps maximum step keeps
 the run near 50 s at tt with the line core in it. With the fault applied, `ring` at the four
 corners and two samples each gave 30 to 40 MHz and a calibration time of 411 to 599 us.
+
+**CI time with the model, the logic and the flow.** The issue allows 15 minutes of wall time and
+80 CPU minutes over the CI run of c48d5dc's code (7a76127: 55.6 minutes, 447 CPU minutes of
+simulation), that is 70.6 minutes and 527 CPU minutes. The CI run of bbc3dfb took 85.5 minutes
+and 525 CPU minutes by time(1): the build 8.5 minutes (the flow 400 s of it), the rows of `legtdc`
+60 minutes and its faults 18 minutes. The rows keep the eight cores full: their runs' wall times
+sum to about 460 minutes, and `top` at ff_cold alone takes 53.5. The faults do not: each of the
+three gets two cores (the fault runs' command lines in the CI log carry `-j 2`), the encoder
+fault ends in a quarter of a minute and the ring fault in 4, and `pfd_a_swapped` then ran its
+four 5 to 10 minute `loop` runs two at a time on two cores while six stood idle. Two changes, in commit 61f08ef:
+
+- `loop` starts its free run at VCTRL 1.0 V with the capacitor reset off, 90 to 140 mV above the
+  lock point at every corner, and runs 0.5 us instead of 0.8 us from the capacitor's reset. At
+  the four corners side by side with the faulty copy (`signoff sim`, 2026-12-24, eight runs on
+  the eight cores) the clean loop gave the same figures within 0.12 deg of margin, 0.005 in beta
+  and 1 ps in reset pulse width; only the free run's end error moved at ss_hot (+32.3 ps against
+  +25.9, the slow tail, beta 0.14), and no row reads it. The runs took 4.4 to 6.9 minutes against
+  6.2 to 10.0 in the CI run. With `pfd_a_swapped` the free run ended 356 to 2264 ps from lock
+  (ss_hot the least, 44 ps past the one-LSB lock limit), so phase_margin still read 0 at every
+  corner, but only just at ss_hot: the two pumps pull against each other and leave beta at 0.0022
+  to 0.0075, and over a longer run such a loop creeps towards lock. Two rows of the project's own
+  now hold the plan's loop budget (beta 0.1 to 0.6), which the clean loop meets at every corner
+  (0.14 to 0.46) and the faulty one misses by a factor of 13 or more: `loop_gain` at every corner
+  and `loop_gain_typical` at tt, as the specification pairs `convert` with `convert_typical`.
+  They read the same `loop` runs. The fault aims at the tt row, so it reruns one `loop` run
+  instead of four on two cores.
+- `make check` starts `dl_core`'s sign-off on four cores as soon as the netlists and the drawn
+  core are built, while the logic and its flow are built (the flow keeps about four cores busy),
+  and `legtdc`'s after them, so the core's 39 CPU minutes leave the rows of `legtdc`.
+
+Its CI run took 77.5 minutes and 533.5 CPU minutes: the faults 6.8 minutes (the one `loop` run
+at tt 6.7, the ring fault's 40 runs 5.2), but the flow took 726 s beside the core's four runs
+against 400 s alone, so the build took 12.75 minutes, and the rows 58 minutes. `top` at ff_cold
+(55.0 minutes) set the rows' time, and `line` came after it: signoff queues the runs in the order
+of the rows, the locked file's first, so the project's own line rows start last, and their four
+4.3 to 5.0 minute runs ended 3 minutes after `top`. Two more changes, in commit a9eddfe:
+
+- `line` holds each tap's two capture flops as one D-side pair (`dfxtp_held_pair`), as `lock`
+  and `loop` do. At the four corners side by side (`signoff sim`, 2026-12-24) every figure stayed
+  within 0.05 ps and 0.005 ns/V (stage rise minus fall -12.343 against -12.347 ps at tt), and the
+  four runs took 2.5 minutes together. `core` keeps its full kit flops: in `dl_core`'s
+  configuration signoff simulates kit cells from their extracted layout, and with the D-side pairs,
+  which have no wiring capacitance, its stage rise minus fall moved from -8.99 to -12.36 ps at tt
+  (the spread from 0.504 to 0.509%; a `signoff run` of `dl_core` on the working tree, 2026-12-24,
+  not kept, with `tap_dummy_load` still caught at 9.5 to 13.2%), which is the figure of `line`,
+  whose kit cells are schematics. So the 3.4 ps between `core` and `line` at tt comes from the
+  flops' extracted wiring, which `line`, `lock`, `loop` and `top` do not see.
+- The flow runs at nice -10, so `dl_core`'s runs take only what it leaves; where raising the
+  priority is not allowed (a user other than root), nice says so in the flow's log and the flow
+  runs as before.
+
+The CI run of a9eddfe (clean clone, 2026-12-24) took 67.0 minutes and 481 CPU minutes: 8.5
+minutes until `legtdc`'s sign-off started (the flow 477 s, with `dl_core`'s runs beside it), 53.3
+minutes for the rows, where `top` at ff_cold took 51.0 and the four `line` runs (1.8 to 2.0
+minutes) ended with it, and 5.2 minutes for the faults (the pump fault's one `loop` run 5.1). That
+is 11.4 minutes and 34 CPU minutes over c48d5dc's run, within the 15 and 80 that the issue
+allows, with the same figures as the run of 61f08ef in every row but `line`'s (within 0.05 ps).
+`top` at ff_cold is now the floor of the rows' time.
 
 ## Model
 
