@@ -52,10 +52,10 @@ cck0b ck0b 0 7.2f
 cck0n ck0n 0 7.2f
 
 * The free run starts with the capacitor reset off and VCTRL at 1.0 V, 90 to 140 mV above the
-* lock point at every corner (0.86 to 0.91 V), so the line starts 0.8 to 1.8 ns fast and the
-* loop must pull in; a loop that cannot (a pump pushing the wrong way) stays off lock. From
-* there the slowest corner (ss_hot, beta 0.14) is within 1 mV of lock by 0.35 us, where the
-* run from the capacitor's reset took 0.7 us.
+* lock point at every corner (0.86 to 0.91 V), so the line starts about 0.8 (ss_hot) to 2.8 ns
+* (ff_cold) fast and the loop must pull in; a loop that cannot (a pump pushing the wrong way)
+* stays off lock. From there the slowest corner (ss_hot, beta 0.14) is within 1 mV of lock by
+* 0.35 us, where the run from the capacitor's reset took 0.7 us.
 .ic v(vctrl)=1.0
 
 * control voltage can be forced through rforce, open while the loop runs free
