@@ -115,9 +115,10 @@ clean and LVS matched (202 devices).
 `.ci/run` on a clean clone of a9eddfe (2026-12-24, eight cores) took 67.0 minutes of wall time
 and 481 CPU minutes by time(1) (user time): 8.5 minutes until `legtdc`'s sign-off started (the
 flow 477 s of it, with `dl_core`'s sign-off beside it), 53.3 minutes for `legtdc`'s rows and 5.2
-for its faults. c48d5dc's code took 55.6 minutes and 447 CPU minutes (the CI run of 7a76127), and
-the model, the logic and the flow were allowed 15 minutes and 80 CPU minutes more: this run took
-11.4 and 34 more. The CI runs of bbc3dfb (85.5 minutes, 525 CPU minutes) and 61f08ef (77.5, 533.5)
+for its faults. c48d5dc's code took 55.6 minutes and 447 CPU minutes of simulation (the CI run of
+7a76127), and the model, the logic and the flow were allowed 15 minutes and 80 CPU minutes more:
+this run took 11.4 minutes more, and its simulation runs 22 CPU minutes more (469, summed below),
+or 34 more if time(1)'s 481 for the whole run is set against the 447. The CI runs of bbc3dfb (85.5 minutes, 525 CPU minutes) and 61f08ef (77.5, 533.5)
 were over it; the design notes (CI time with the model, the logic and the flow) say what changed.
 Each bench's longest run per corner, in minutes, with the runs side by side on the eight cores:
 
