@@ -310,3 +310,9 @@ START phases that the benches do not use.
      - Logic bench cases ``start_after_stop`` (1.1 and 27.6 ns, START one to seven periods after
        STOP at eight phases and two REF phases): every result intact or flagged. The design notes
        give the minimum time from STOP to the next START.
+   * - X7
+     - The README gave no EN sequence at power-up, no IBIAS current, and no basis for the supply
+       current, which ``top`` takes from the kit cells' plain netlists.
+     - moderate
+     - The README states all three.
+     - Documents only, no run.

@@ -29,6 +29,13 @@ of that histogram.
                                                                  +------------------+
 ```
 
+EN must be held low while VDD comes up and until REF runs. The loop locks from the rising edge of
+EN: while EN is low, `en_sync` holds the loop capacitor at the fast end and the line empty, and its
+release gives each PFD the right first pair of edges. With EN high while the supply comes up the
+loop can fail to lock, and EN must then be taken low and raised again to start it. IBIAS takes
+10 uA from a reference outside the macro, sourced into the pin, and the line's delay range depends
+on it. Every figure below is at 10 uA, and the supply current excludes it.
+
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit a9eddfe (2026-12-24, 8 cores,
@@ -42,9 +49,9 @@ from:
 
 - transistors: ngspice on the schematic blocks, with the delay-line core drawn and extracted in
   every bench that holds the line (`top`, `lock`, `loop`, `line`, `amps`, `core`); `ring` takes
-  NBIAS from the bias leaf and `jitter` runs on the leaf cells; kit cells are their SPICE
-  netlists, except in `core`, where `dl_core`'s configuration takes the kit flops on the taps
-  from their extracted layout;
+  NBIAS from the bias leaf and `jitter` runs on the leaf cells; kit cells are their plain SPICE
+  netlists, without junction areas or wiring, except in `core`, where `dl_core`'s configuration
+  takes the kit flops on the taps from their extracted layout;
 - model: `legtdc/model.py` on the tap delays, sampling delays and ring frequencies that the
   `model` bench simulates at each corner and mismatch sample (extracted core, schematic ring and
   capture bank);
@@ -105,9 +112,13 @@ READY (17,246 of 17,254 pins annotated), gives 19.8 uA.
 
 The supply current row adds the two: 332.3 uA from the transistors at tt and 19.8 uA from the
 logic, 352.1 uA against 280 uA; the transistors alone are over the budget (see the design notes,
-Supply current). `make ratio-sweep` (model, tt, outside CI) finds the DNL after calibration over
-0.25 LSB at 35 of 1,841 ring frequencies spread over the band, by up to 0.03 LSB, and at 76.05 MHz
-below it; the 40 samples of the run above stay within 0.239 LSB. The drawn core is 2981.2 um2, DRC
+Supply current). `top` simulates the kit cells (the capture, coarse and PFD flops and the gates
+of `ref_rx` and `en_sync`) from their plain netlists, without junction areas or wiring, so the
+supply current in the table is low.
+
+`make ratio-sweep` (model, tt, outside CI) finds the DNL after calibration over 0.25 LSB at 35 of
+1,841 ring frequencies spread over the band, by up to 0.03 LSB, and at 76.05 MHz below it; the 40
+samples of the run above stay within 0.239 LSB. The drawn core is 2981.2 um2, DRC
 clean and LVS matched (202 devices).
 
 ### Run time
