@@ -34,7 +34,8 @@ EN: while EN is low, `en_sync` holds the loop capacitor at the fast end and the 
 release gives each PFD the right first pair of edges. With EN high while the supply comes up the
 loop can fail to lock, and EN must then be taken low and raised again to start it. IBIAS takes
 10 uA from a reference outside the macro, sourced into the pin, and the line's delay range depends
-on it. Every figure below is at 10 uA, and the supply current excludes it.
+on it. Every bench that biases the line, the pumps or the ring sources 10 uA into IBIAS from its
+own supply, so the supply current excludes it.
 
 ## Results
 
@@ -112,14 +113,14 @@ READY (17,246 of 17,254 pins annotated), gives 19.8 uA.
 
 The supply current row adds the two: 332.3 uA from the transistors at tt and 19.8 uA from the
 logic, 352.1 uA against 280 uA; the transistors alone are over the budget (see the design notes,
-Supply current). `top` simulates the kit cells (the capture, coarse and PFD flops and the gates
-of `ref_rx` and `en_sync`) from their plain netlists, without junction areas or wiring, so the
-supply current in the table is low.
+Supply current). The kit cells in `top` (the capture, coarse and PFD flops and the gates of
+`ref_rx` and `en_sync`) carry no junction areas or wiring, as said above, so the supply current in
+the table is low.
 
 `make ratio-sweep` (model, tt, outside CI) finds the DNL after calibration over 0.25 LSB at 35 of
 1,841 ring frequencies spread over the band, by up to 0.03 LSB, and at 76.05 MHz below it; the 40
-samples of the run above stay within 0.239 LSB. The drawn core is 2981.2 um2, DRC
-clean and LVS matched (202 devices).
+samples of the run above stay within 0.239 LSB. The drawn core is 2981.2 um2, DRC clean and LVS
+matched (202 devices).
 
 ### Run time
 
