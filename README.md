@@ -152,6 +152,14 @@ runs, one `logic` run and 4 `core` runs (4.5 to 4.8 minutes); they run after the
 simulation runs' wall times sum to 469 minutes. `python3 -m legtdc.runtimes FOLDER` prints this
 table from a run folder.
 
+The CI run of 12c8382 (2026-12-25, eight cores, the same decks, only documents changed) ended
+with the same verdicts, and the same figures where compared (lock phase error, lock time, supply
+current), but took 96.4 minutes of wall time and 718 CPU minutes by time(1), its 165 simulation
+runs 709 minutes summed. The long runs that share the cores during the rows took 1.4 to 2.3 times
+the figures above (`top` at ff_cold 77.4 minutes, `lock` at tt 42.5, `loop` at tt 10.5), while the
+short benches and the fault runs took about the same. The run stays within CI's 120 minutes, with
+less margin than the table above suggests.
+
 ### Crossings
 
 `make crossings` was not rerun after the line's bias mirror changed (commit 4c817c8).
